@@ -1,0 +1,45 @@
+`timescale 1ns / 1ps
+
+// d_cosim takes one input and one output vector, in port order, so the
+// macro's buses arrive bit by bit and are gathered here.
+module channel_logic (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    input  logic strobe,
+    input  logic valid,
+    input  logic ovf,
+    input  logic [7:0] q,
+    input  logic [7:0] count,
+    output logic arm,
+    output logic cal_mode,
+    output logic cal_start,
+    output logic cal_stop,
+    output logic clear
+);
+
+    logic [10:0] code;
+    logic        code_ready;
+    logic        code_bubble;
+    logic        code_overflow;
+    logic        empty_frame;
+    logic [10:0] cal_code;
+    logic        cal_done;
+    logic        cal_timeout;
+
+    kengro_ctrl ctrl (.*);
+
+    always @(posedge clk) begin
+        if (code_ready)
+            $display("kengro result time_ns=%0.3f code=%0d bubble=%0d overflow=%0d", $realtime, code, code_bubble, code_overflow);
+        if (empty_frame)
+            $display("kengro empty time_ns=%0.3f", $realtime);
+    end
+
+    always @(posedge cal_done)
+        $display("kengro calibrated time_ns=%0.3f cal_code=%0d timeout=%0d", $realtime, cal_code, cal_timeout);
+
+    always @(posedge strobe)
+        $display("kengro strobe time_ns=%0.3f valid=%0d ovf=%0d count=%0d q=%b", $realtime, valid, ovf, count, q);
+
+endmodule

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was read against the specification before design work, by working concrete cases through it: ordinary operation at typical, limits, errors and mode changes, and the budgets. A second reading of the plan added six cases on the conversion and calibration sequences (S1 to S6). Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Rows whose bench runs only at typical so far say so, and the corner runs stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Latches that track the ring toggle at 1 GHz for most of a frame, about 360 uW, so the channel draws about 640 uW against the 500 uW limit.
+     - fatal
+     - The latches are opaque while the ring runs and open once, on the frozen ring, during the sample pulse. The counter is clocked by a hysteresis phase buffer ahead of latch 0, identical on all eight phases.
+     - power row of the channel bench at typical; the dnl bench holds the latches open.
+   * - 2
+     - A stop within about 23 ps of a p0 crossing latches fine code 7 while the slowly resolving keeper completes p0 and the counter counts, giving 8N+15 for 8N+7.5.
+     - serious
+     - The keepers are made strong while run is low, the sample pulse opens the latches only after a settle delay of about 1.3 ns from the freeze, and the phase buffers switch outside the keeper trip point.
+     - edge bench: stops swept in 2 ps steps across the first p0 edge, codes monotonic with steps of at most 1 LSB (typical only).
+   * - 3
+     - A reset state with p0 to p3 low makes the count floor((k+7)/8), so 0.3 ns reads as code 10 and the search settles 1.1% off, while a two-stop LSB hides it.
+     - serious
+     - The reset state is the Johnson state just after p0 rises (fine code 0, count 0), and the counter reset is released with run, 1 ns before the first counted edge.
+     - tests of the fine decode with exact codes (Johnson zero included); code error of the channel bench over intervals that cover every fine code.
+   * - 4
+     - Intervals below about 0.65 ns miss their stop and wrap the counter; a dead time near 7.8 ns at slow swallows a 250 ns interval in a 256 ns frame.
+     - serious
+     - Every stop edge sets the stop latch and run is started and not stopped, so a photon just before the stop gives a small code. The post-stop sequence runs after every stop, with valid high only when a start came first. The power frame holds a 240 ns interval.
+     - channel bench with a 0.6875 ns interval; dead time from the sequencer run at typical.
+   * - 5
+     - Masks in the start clock path give false starts: gating during a conversion, a photon during the wait after ungating, or a start left set before enable.
+     - serious
+     - The start latch is set only by a hit edge (a window of three slow inverters) while arm is high, cal_mode low and the channel not stopped. A level change of arm or cal_mode is never an edge. The calibration start has its own set path, and clear follows the rise of cal_mode.
+     - modes bench: false_starts (typical only).
+   * - 6
+     - An idle TSPC counter leaks its dynamic nodes and loses its reset state within a microsecond at the fast corner.
+     - serious
+     - Ring and counter are held in reset from the end of a conversion until the next start.
+     - counter bench: a full count after 10 us of idle (typical only).
+   * - 7
+     - A 1.2 V arm cannot switch the thick-oxide gate switch, so the SPAD is never armed.
+     - serious
+     - A cross-coupled 1.2 V to vddh up-shifter on arm inside the front end.
+     - rearm bench drives arm through the up-shifter before the avalanche.
+   * - 8
+     - A thick-oxide NMOS detector trips at 0.85 V or more at slow and cold, above the 0.98 V anode peak at 1 V excess, so hit is late or missing.
+     - serious
+     - Thick-oxide PMOS input with its source at vdd and a current-source load, tripping at vdd less its threshold.
+     - rearm bench: threshold_v and hit_1v (typical only).
+   * - 9
+     - The plan's blocks come to at least 455 transistors, which puts the channel run near its 30 minute limit.
+     - serious
+     - A budget of 350 transistors in the channel, no kit flip-flops or delay cells in the sequencer, short LSB intervals, one power frame, and a 60 minute limit on the channel bench.
+     - transistor count in the README; run times recorded there.
+   * - 10
+     - About 0.3 pF on vbn and 1 pF on vbp with 10 uA diodes leave 11% of a code step after one reference period.
+     - minor
+     - Bias diodes run at a multiple of the DAC current, and the starving devices are short, so the time constant stays below 3 ns.
+     - bias bench: settle_ns (typical only).
+   * - 11
+     - The LSB error budget left out the two-stop reading and the one-sided search step.
+     - minor
+     - Budget restated one-sided at 2.1% of the 3% limit.
+     - lsb row of the channel bench.
+   * - S1
+     - Laser stops keep arriving during calibration. A stop inside a search step freezes the ring early, and both that reading and the later one are at most 639, so the bit is kept and the LSB ends near 110 ps.
+     - serious
+     - While cal_mode is high the laser stop cannot set the stop latch. Only cal_stop does, and only once the step has started, because cal_stop is still high when the self-timed reset ends.
+     - modes bench: cal_stop_errors; the channel bench keeps a laser stop inside the calibration run.
+   * - S2
+     - Gating the SPAD during a conversion lifts the anode, hit rises again, and a start flip-flop with data arm and not cal_mode would clear itself and end the conversion early.
+     - serious
+     - The start is a set-only latch, cleared only by the self-timed reset or clear, so a later hit edge with arm low leaves it set.
+     - modes bench: lost_conversions.
+   * - S3
+     - A stop just after the 127 to 128 carry: the ripple through eight TSPC stages settles about 2.6 ns after the freeze at slow, and a strobe at 2 ns would capture 112 or 0.
+     - serious
+     - Strobe follows the freeze by the settle and sample delays, about 3.7 ns at typical, both starved from vbn.
+     - counter bench ripple_ns against the stop-to-strobe delay of the edge bench (typical only). A run with a stop just after the 127 to 128 carry is pending.
+   * - S4
+     - No time was agreed for which q, count, ovf and valid stay stable after strobe, so a routed capture register could read the reset state.
+     - serious
+     - q, count, ovf and valid stay stable for at least 1.0 ns after strobe rises, which the flow will use as its input hold constraint.
+     - edge bench: strobe_hold_ns (typical only); the flow constraint is pending with the flow.
+   * - S5
+     - With a least-squares line a whole period lost at 240 ns shows as only 0.12 LSB at that point, so the conversion row passes.
+     - serious
+     - The code error is taken against the line through the codes of the shortest and longest interval, and a 130 ns interval is converted.
+     - channel bench code_error_lsb; unit test of the code error with a period lost at the long end.
+   * - S6
+     - A photon between the stop and its strobe sets the start, and strobe then reports a valid code 0.
+     - serious
+     - A hit edge sets the start only while the channel is not stopped.
+     - modes bench: false_starts.

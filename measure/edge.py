@@ -1,0 +1,67 @@
+import re
+
+from measure.codes import channel_code, fine_code
+
+STEP = re.compile(r"^edge step (.*)$")
+FIELD = re.compile(r"(\w+)=(\S+)")
+FIELDS = {"offset_ps", "q", "count", "ovf", "valid", "hold_ns"}
+
+
+def level(voltage, vdd):
+    """Logic level of a sampled output, or None where it sits between 20% and 80% of vdd."""
+    if voltage > 0.8 * vdd:
+        return 1
+    if voltage < 0.2 * vdd:
+        return 0
+    return None
+
+
+def parse_steps(text, vdd):
+    steps = []
+    for line in text.splitlines():
+        match = STEP.match(line.strip())
+        if not match:
+            continue
+        fields = dict(FIELD.findall(match.group(1)))
+        if set(fields) != FIELDS:
+            raise ValueError(f"garbled edge line: {line!r}")
+        q = [level(float(v), vdd) for v in fields["q"].split(",")]
+        count = [level(float(v), vdd) for v in fields["count"].split(",")]
+        if len(q) != 8 or len(count) != 8:
+            raise ValueError(f"edge line needs eight phases and eight count bits: {line!r}")
+        steps.append({
+            "offset_ps": float(fields["offset_ps"]),
+            "q": q,
+            "count": count,
+            "ovf": level(float(fields["ovf"]), vdd),
+            "valid": level(float(fields["valid"]), vdd),
+            "hold_ns": float(fields["hold_ns"]),
+        })
+    return steps
+
+
+def sweep_figures(steps, expected_steps):
+    if len(steps) != expected_steps:
+        raise ValueError(f"expected {expected_steps} sweep steps, found {len(steps)}")
+    steps = sorted(steps, key=lambda step: step["offset_ps"])
+    codes, undecided = [], 0
+    for step in steps:
+        bits = step["q"] + step["count"] + [step["ovf"], step["valid"]]
+        if None in bits or step["valid"] != 1:
+            undecided += 1
+            codes.append(None)
+            continue
+        fine, _ = fine_code(step["q"])
+        count = sum(bit << index for index, bit in enumerate(step["count"]))
+        codes.append(channel_code(count, fine, step["ovf"] == 1))
+    decided = [code for code in codes if code is not None]
+    if len(decided) < 2:
+        raise ValueError("fewer than two decided codes in the sweep")
+    jumps = [b - a for a, b in zip(decided, decided[1:])]
+    return {
+        "code_step_max": max(abs(jump) for jump in jumps),
+        "monotonic": int(undecided == 0 and all(jump >= 0 for jump in jumps)),
+        "undecided": undecided,
+        "strobe_hold_ns": min(step["hold_ns"] for step in steps),
+        "codes": codes,
+    }
