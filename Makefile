@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/channel_logic.sv
 
-.PHONY: all setup rtl channel test pytest signoff clean
+.PHONY: all setup rtl channel reset-test test pytest signoff clean
 
 all: rtl
 
@@ -15,9 +15,14 @@ build/rtl/channel_logic.vvp: $(LOGIC)
 
 rtl: build/rtl/channel_logic.vvp
 
+reset-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/reset_test.vvp -s reset_test rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/reset_test.sv
+	vvp -n build/rtl/reset_test.vvp | grep " = "
+
 channel: setup rtl
-	signoff sim signoff/kengro.toml channel --corner tt | tee build/channel.tt.log
-	@grep -h "^interval" build/signoff/kengro.sim.channel/spec/channel/tt/post.log 2>/dev/null || true
+	signoff sim signoff/kengro.toml channel --corner tt
+	@cat build/signoff/kengro.sim.channel/spec/channel/tt*/post.log
 
 pytest: setup
 	$(PYTHON) -m pytest -q

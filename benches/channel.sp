@@ -9,13 +9,14 @@ kengro channel: calibration, then a power frame and a set of intervals
 .csparam vddhc={vddh}
 
 * photon times, moved by a seeded offset of up to 1 ns in the control section
-.param tph1=262n tph2=532n tph3=690n tph4=760n tph5=830n tph6=900n
-.param tph7=970n tph8=1040n tph9=1110n tph10=1180n tph11=1250n
+.param tph1=292n tph2=562n tph3=770n tph4=840n tph5=910n tph6=980n
+.param tph7=1050n tph8=1120n tph9=1190n tph10=1260n tph11=1330n
 
 * photon to stop: power frame, mid range, one of each fine code, and the pair 32 ns apart
-* the front end takes about 2.7 ns from photon to start, so 3.0625 ns converts below 1 ns
-.param int1=240n int2=130n int3=3.0625n int4=3.6875n int5=9.1875n int6=3.3125n
-.param int7=4.4375n int8=5.5625n int9=6.8125n int10=7.9375n int11=35.3125n
+* stops are at least 70 ns apart, because the logic needs three reference periods to take a capture
+* code 0 lies about 1.4 ns after the photon, so 2.0625 ns converts in under 1 ns
+.param int1=240n int2=130n int3=2.0625n int4=3.6875n int5=4.1875n int6=3.3125n
+.param int7=2.4375n int8=5.5625n int9=1.8125n int10=6.9375n int11=35.3125n
 
 
 * supplies
@@ -133,12 +134,12 @@ set rndseed=1
 * one draw a photon, because a random function in a .param is drawn again at every use
 let frame = 1
 while frame <= 11
-  let base = 262n
+  let base = 292n
   if frame = 2
-    let base = 532n
+    let base = 562n
   end
   if frame > 2
-    let base = 690n + (frame - 3) * 70n
+    let base = 770n + (frame - 3) * 70n
   end
   let photon = base + sunif(0) * 1n
   alterparam tph$&frame = $&photon
@@ -151,7 +152,7 @@ end
 reset
 
 save v(trig) v(stop) v(anode) v(strobe) v(valid) i(vdd) i(vddh)
-tran 50p 1360n
+tran 50p 1450n
 wrdata channel.txt v(trig) v(stop)
 
 meas tran ivdd avg i(vdd) from=$&tpower0 to=$&tpower1

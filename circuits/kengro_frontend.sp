@@ -28,6 +28,7 @@ xd_ref idetect idetect vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=
 xd_load det idetect vss vss sg13_hv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 4 uA
 xd_in det anode vdd vdd sg13_hv_pmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ width and load set the trip near 0.45 V
 xc_det det vss cparasitic c=0.5f
+xc_kick anode idetect cap_cmim w=2u l=2u $ 6 ff, the avalanche lifts the load gate so det falls in under 1 ns
 
 * hit buffer
 xb1_p n1 det vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ thick gates take the anode step that det carries above vdd

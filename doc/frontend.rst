@@ -52,7 +52,11 @@ and is also high while the SPAD is gated.
 
 The anode step couples through xd_in onto det and lifts det up to about
 1.4 V. The first inverter therefore has thick-oxide gates, and no thin-oxide
-gate is connected to det.
+gate is connected to det. A 6 fF MIM capacitor (xc_kick) from the anode to the
+load's mirror gate lifts that gate on an avalanche, so for about a nanosecond
+the load draws several times its 4 uA and det falls in well under a
+nanosecond. Without it the 4 uA alone took over 2 ns to pull det back from
+its overshoot (see the note on detector latency).
 
 The block contains 21 transistor instances. The anode carries a 10 fF wire and
 bond load (cparasitic) beside the device junctions.
@@ -125,32 +129,33 @@ the row's 3 V excess bias (tt, 1.2 V, 3.3 V, 27 C, seed 1).
 =========================  ==========  ==========================================
 Figure                     Value       Note
 =========================  ==========  ==========================================
-rearm_ns                   27.8 ns     photon to anode at 10 % of excess, limit 50
+rearm_ns                   29.5 ns     photon to anode at 10 % of excess, limit 50
 iquench_ua                 11.5 uA     mean on the recharge slope
 sink_peak_ua               14.4 uA     highest sink current after the photon
-anode_ff                   118 fF      anode total, SPAD included, budget 125
-threshold_v                0.459 V     slow ramp, budget 0.3 to 0.8
-ramp_mv_per_ns             5.6 mV/ns   anode slope at the threshold
-peak_v                     2.97 V      anode peak at 3 V excess
-hit_delay_ns               2.51 ns     photon to hit at 3 V excess
+anode_ff                   124 fF      anode total, SPAD included, budget 125
+threshold_v                0.456 V     slow ramp, budget 0.3 to 0.8
+ramp_mv_per_ns             5.5 mV/ns   anode slope at the threshold
+peak_v                     2.98 V      anode peak at 3 V excess
+hit_delay_ns               0.56 ns     photon to hit at 3 V excess
 hit_1v                     1           hit fires at 1 V excess
-det_max_v                  1.42 V      det lifted by the anode step
+det_max_v                  1.44 V      det lifted by the anode step
 n1_max_v                   1.25 V      n1, gate of the first thin-oxide inverter
-peak_1v_v                  0.977 V     anode peak at 1 V excess
-hit_delay_1v_ns            2.24 ns     photon to hit at 1 V excess
-ungate_ns                  40.1 ns     arm rising to anode at 10 % of excess
+peak_1v_v                  0.973 V     anode peak at 1 V excess
+hit_delay_1v_ns            0.95 ns     photon to hit at 1 V excess
+ungate_ns                  42.0 ns     arm rising to anode at 10 % of excess
 =========================  ==========  ==========================================
 
 Not run
 -------
-Only the typical corner was run. The slow and fast corners, the supply and
-temperature range and mismatch samples were not run, so the quench current
-window of 9 to 15 uA, the sink peak against the latching current and the
-threshold window of 0.3 to 0.8 V are not yet shown over corners. Power was
-not measured on this testbench.
+The table is for the typical corner. The same bench at the slow and fast
+corners (``--corner slow`` and ``--corner fast``) met the re-arm row (33.0 and
+27.7 ns) with hit at 1 V excess, but read a threshold of 0.25 V at slow, below
+the 0.3 V of the budget, and lifted n1 to 1.33 V at fast. Those corners and
+the mismatch samples are open. Power was not measured on this testbench.
 
-The calibration must leave at least the ungate time (40.1 ns at typical)
-between arm rising and cal_mode falling.
+After arm rises the anode needs the ungate time (42.0 ns at typical) before
+the SPAD is armed. A photon in that wait finds hit already high and starts
+nothing.
 
 During the slow rise of det at the end of a recharge, the Miller coupling of
 the thick-oxide inverter lifts its output n1 to 1.25 V, about 50 mV above vdd, for
