@@ -17,16 +17,16 @@ xspad cathode anode trig spad_bench
 xwanode anode 0 cparasitic c=15f
 
 * photons
-* 50 ns: armed, sets start before enable
+* 54 ns: armed, sets start before enable
 * 219 ns: during the wait after ungating, anode still above the detector threshold
 * 260 ns: armed, then arm falls at 280 ns before the stop at 300 ns
 * 381 ns: between the stop at 380 ns and its strobe
-vtrig trig 0 pwl(0 0 50n 0 50.02n 1 51n 1 51.02n 0 219n 0 219.02n 1 220n 1 220.02n 0
+vtrig trig 0 pwl(0 0 54n 0 54.02n 1 55n 1 55.02n 0 219n 0 219.02n 1 220n 1 220.02n 0
 + 260n 0 260.02n 1 261n 1 261.02n 0 381n 0 381.02n 1 382n 1 382.02n 0)
 
-* logic sequence: armed at 5 ns, enable at 60 ns (gate, cal_mode, clear), a 20 ns calibration
+* logic sequence: armed at 1 ns, enable at 60 ns (gate, cal_mode, clear), a 20 ns calibration
 * run with a laser stop inside it, ungating, then conversions
-varm arm_cell 0 pwl(0 0 5n 0 5.06n {vdd} 60n {vdd} 60.06n 0 180n 0 180.06n {vdd} 280n {vdd} 280.06n 0 320n 0 320.06n {vdd})
+varm arm_cell 0 pwl(0 0 1n 0 1.06n {vdd} 60n {vdd} 60.06n 0 180n 0 180.06n {vdd} 280n {vdd} 280.06n 0 320n 0 320.06n {vdd})
 vcalmode cal_mode_cell 0 pwl(0 0 60n 0 60.06n {vdd} 160n {vdd} 160.06n 0)
 vclear clear_cell 0 pwl(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0 80n 0 80.06n {vdd} 100n {vdd} 100.06n 0)
 vcalstart cal_start_cell 0 pwl(0 0 120n 0 120.06n {vdd} 140n {vdd} 140.06n 0)
@@ -83,9 +83,9 @@ let half = vddc / 2
 save v(valid) v(xdut.run) v(xdut.hit) v(anode)
 tran 50p 400n
 
-* the armed photon at 50 ns starts the ring, so the bench itself works
-meas tran run_armed find v(xdut.run) at=55n
-* after enable and clear, before cal_start: start left from 50 ns must be gone
+* the armed photon at 54 ns starts the ring, so the bench itself works
+meas tran run_armed find v(xdut.run) at=58n
+* after enable and clear, before cal_start: start left from 54 ns must be gone
 meas tran valid_cleared find v(valid) at=115n
 * the laser stop at 130 ns must not end the calibration run, cal_stop at 140 ns must
 meas tran run_cal_late find v(xdut.run) at=138n
@@ -106,7 +106,7 @@ meas tran hit_before find v(xdut.hit) at=218.9n
 print anode_before anode_peak hit_before
 
 if run_armed lt half
-  echo "modes: the armed photon at 50 ns did not start the ring, so no case below is meaningful"
+  echo "modes: the armed photon at 54 ns did not start the ring, so no case below is meaningful"
   quit 1
 end
 if (anode_peak lt anode_before + 0.1) or (hit_before lt half)

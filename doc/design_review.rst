@@ -20,7 +20,7 @@ The plan was read against the specification before design work, by working concr
    * - 2
      - A stop within about 23 ps of a p0 crossing latches fine code 7 while the slowly resolving keeper completes p0 and the counter counts, giving 8N+15 for 8N+7.5.
      - serious
-     - The keepers are made strong while run is low, the sample pulse opens the latches only after a settle delay of about 1.3 ns from the freeze, and the phase buffers switch outside the keeper trip point.
+     - The keepers are made strong while run is low, the sample pulse opens the latches 1.75 ns after the stop (typical), and the Schmitt phase buffers switch at 0.80 and 0.44 V, outside the keeper trip point of 0.58 V.
      - edge bench: stops swept in 2 ps steps across the first p0 edge, codes monotonic with steps of at most 1 LSB (typical only).
    * - 3
      - A reset state with p0 to p3 low makes the count floor((k+7)/8), so 0.3 ns reads as code 10 and the search settles 1.1% off, while a two-stop LSB hides it.
@@ -31,7 +31,7 @@ The plan was read against the specification before design work, by working concr
      - Intervals below about 0.65 ns miss their stop and wrap the counter; a dead time near 7.8 ns at slow swallows a 250 ns interval in a 256 ns frame.
      - serious
      - Every stop edge sets the stop latch and run is started and not stopped, so a photon just before the stop gives a small code. The post-stop sequence runs after every stop, with valid high only when a start came first. The power frame holds a 240 ns interval.
-     - channel bench with a 0.6875 ns interval; dead time from the sequencer run at typical.
+     - channel bench with a stop 2.0625 ns after its photon, which converts in under 1 ns; dead time (6.3 ns at typical) from the edge bench.
    * - 5
      - Masks in the start clock path give false starts: gating during a conversion, a photon during the wait after ungating, or a start left set before enable.
      - serious
@@ -60,7 +60,7 @@ The plan was read against the specification before design work, by working concr
    * - 10
      - About 0.3 pF on vbn and 1 pF on vbp with 10 uA diodes leave 11% of a code step after one reference period.
      - minor
-     - Bias diodes run at a multiple of the DAC current, and the starving devices are short, so the time constant stays below 3 ns.
+     - The vbn diode runs at twice the DAC current and the starving devices are short. The settling meets one reference period at typical (18.7 ns to 0.1% with the largest load), but the time constant with that load is 3.6 ns, over the 3 ns of the budget.
      - bias bench: settle_ns (typical only).
    * - 11
      - The LSB error budget left out the two-stop reading and the one-sided search step.
@@ -80,7 +80,7 @@ The plan was read against the specification before design work, by working concr
    * - S3
      - A stop just after the 127 to 128 carry: the ripple through eight TSPC stages settles about 2.6 ns after the freeze at slow, and a strobe at 2 ns would capture 112 or 0.
      - serious
-     - Strobe follows the freeze by the settle and sample delays, about 3.7 ns at typical, both starved from vbn.
+     - Strobe follows the stop by the settle and sample delays, 3.83 ns at typical, both starved from vbn, against a worst carry of 1.20 ns.
      - counter bench ripple_ns against the stop-to-strobe delay of the edge bench (typical only). A run with a stop just after the 127 to 128 carry is pending.
    * - S4
      - No time was agreed for which q, count, ovf and valid stay stable after strobe, so a routed capture register could read the reset state.

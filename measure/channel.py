@@ -13,6 +13,7 @@ FIELDS = {
     "calibrated": {"time_ns", "cal_code", "timeout"},
 }
 PAIR_SPACING_NS = 32.0
+PAIR_TOLERANCE_NS = 0.05
 
 
 def parse_log(text):
@@ -69,7 +70,7 @@ def figures(rows):
     intervals = np.array([row[0] for row in rows])
     codes = np.array([row[1] for row in rows])
     pairs = [(i, j) for i in range(len(rows)) for j in range(len(rows))
-             if abs(intervals[j] - intervals[i] - PAIR_SPACING_NS) < 0.5]
+             if abs(intervals[j] - intervals[i] - PAIR_SPACING_NS) < PAIR_TOLERANCE_NS]
     if len(pairs) != 1:
         raise ValueError(f"need exactly one pair of intervals {PAIR_SPACING_NS} ns apart, found {len(pairs)}")
     first, second = pairs[0]

@@ -64,3 +64,8 @@ def test_no_calibration_fails():
     text = "\n".join(line for line in LOG.splitlines() if "calibrated" not in line)
     with pytest.raises(ValueError):
         conversions(parse_log(text), PHOTONS, STOPS)
+
+
+def test_pair_near_32_ns_is_not_taken():
+    rows = [(3.3435, 14, False), (3.7185, 17, False), (35.3435, 270, False), (240.031, 1907, False)]
+    assert figures(rows)["lsb_ps"] == pytest.approx(1000 * 32.0 / 256)

@@ -18,7 +18,26 @@ kengro is an 11-bit photon-timing channel for a wearable fluorescence-lifetime s
 
 Figures at the typical corner (tt, 1.2 V core, 3.3 V front end, 27 C), from the schematic with estimated wire loads. None comes from the model or an extracted layout yet, and the slow and fast corners are open (see `signoff/pending`). Each run is `signoff sim signoff/kengro.toml BENCH --corner tt`.
 
-RESULTS_TABLE
+| Row | Figure | Typical | Limit | Bench |
+|---|---|---|---|---|
+| conversion_typical | worst code error from the line through the shortest and longest interval | 0.99 LSB | 1.5 LSB | channel |
+| lsb | LSB from two stops 32 ns apart, code pinned at 32 | 125.0 ps | 121.25 to 128.75 ps | channel |
+| power | both supplies over a 256 ns frame with a 240 ns interval | 311 uW | 500 uW | channel |
+| calibration_time | the search is not built | none | 1000 ns | channel |
+| fine_dnl | latched phase transitions over 20 periods, no mismatch | 0.018 LSB | 0.4 LSB | dnl |
+| rearm | photon to anode at 10% of the 3 V excess bias | 29.5 ns | 50 ns | rearm |
+| precision (stretch) | .noise of one starved stage, 2048 transitions | 0.45 LSB | 0.5 LSB | noise |
+| logic_reset | outputs unknown during and after reset | 0 | 0 | reset |
+| false_starts | gating, enable with a start left set, photon after the stop | 0 | 0 | modes |
+| lost_conversions | arm falling between photon and stop | 0 | 0 | modes |
+| calibration_stops | laser stop inside a calibration run | 0 | 0 | modes |
+| edge_step | largest code step, stops in 2 ps steps across a p0 edge | 1 LSB | 1 LSB | edge |
+| edge_monotonic | codes of that sweep monotonic | 1 | 1 | edge |
+| strobe_hold | q, count, ovf and valid stable after strobe | 2.40 ns | at least 1.0 ns | edge |
+| idle_count | count errors after 10 us idle in reset | 0 | 0 | counter |
+| bias_settling | vbn and vbp to 0.1% after a DAC code step | 18.7 ns | 20 ns | bias |
+
+The channel bench also reads a calibration code of 636 for the 80 ns calibration interval, a least-squares code error of 0.62 LSB, and no bubble. At the fast corner the same benches read fine_dnl 0.11 LSB over 5 mismatch samples and rearm 27.7 ns, and at slow rearm 33.0 ns. The ring's tuning range does not reach 1 ns at slow or fast, so the corner rows of the channel are open.
 
 The channel bench calibrates (one 4-period reading at the pinned code 32), then converts these photon-to-stop intervals. The front end takes about 2.7 ns from photon to start, so a code of 0 lies near 2.7 ns.
 
@@ -41,7 +60,7 @@ Both install the Python packages they use. `.ci/run` runs `make test` in a clean
 | Python 3 with numpy and pytest | the benches' post scripts (`measure/`) and their tests |
 | IHP SG13G2 under `$PDK_ROOT` | devices, wire-load capacitors, MIM capacitors |
 
-Magic, netgen, KLayout, Verilator and OpenROAD are named by the specification for the layout, the logic's lint and the flow, which are not built yet.
+Magic, netgen, KLayout and OpenROAD are named by the specification for the layout and the logic's flow, which are not built yet.
 
 ## Files
 
@@ -57,7 +76,16 @@ Magic, netgen, KLayout, Verilator and OpenROAD are named by the specification fo
 
 ## Transistors
 
-TRANSISTOR_TABLE
+| Block | Transistors | Budget |
+|---|---|---|
+| kengro_frontend | 21 | 24 |
+| kengro_bias | 29 | 30 |
+| kengro_ring | 62 | 68 |
+| kengro_latch, 8 cells | 80 | 96 |
+| kengro_core, sample buffer and tap | 6 | 4 |
+| kengro_counter | 86 | 84 |
+| kengro_seq | 66 | 40 |
+| channel | 350 | 350 |
 
 ## Runs
 
