@@ -15,9 +15,9 @@ kengro channel: calibration, then a power frame and a set of intervals
 * photon to stop: power frame, mid range, one of each fine code, and the pair 32 ns apart
 * stops are at least 70 ns apart, because the logic needs three reference periods to take a capture
 * code 0 lies about 1.4 ns after the photon, so 2.0625 ns converts in under 1 ns
-* the ring's first periods are slow, so 4.8625 and 6.4875 ns are placed on fine codes 2 and 7
-.param int1=240n int2=130n int3=2.0625n int4=3.6875n int5=4.8625n int6=3.3125n
-.param int7=2.4375n int8=6.4875n int9=1.8125n int10=6.9375n int11=35.3125n
+* the ring's first periods are slow, so 4.8 and 6.425 ns are placed on fine codes 2 and 7
+.param int1=240n int2=130n int3=2.0625n int4=3.6875n int5=4.8n int6=3.3125n
+.param int7=2.4375n int8=6.425n int9=1.8125n int10=6.9375n int11=35.3125n
 
 
 * supplies

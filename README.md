@@ -16,7 +16,7 @@ kengro is an 11-bit photon-timing channel for a wearable fluorescence-lifetime s
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V core, 3.3 V front end, 27 C), from the schematic with estimated wire loads. None comes from the model or an extracted layout yet, and the slow and fast corners are open (see `signoff/pending`). Each run is `signoff sim signoff/kengro.toml BENCH --corner tt`.
+Figures at the typical corner (tt, 1.2 V core, 3.3 V front end, 27 C), from the schematic with estimated wire loads. None comes from the model or an extracted layout yet, and the slow and fast corners are open (see `signoff/pending`). Each run is `signoff sim signoff/kengro.toml BENCH --corner tt`, except the mismatch samples of fine_dnl, which come from the whole CI run.
 
 | Row | Figure | Typical | Limit | Bench |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ Figures at the typical corner (tt, 1.2 V core, 3.3 V front end, 27 C), from the 
 | lsb | LSB from two stops 32 ns apart, code pinned at 32 | 125.0 ps | 121.25 to 128.75 ps | channel |
 | power | both supplies over a 256 ns frame with a 240 ns interval | 311 uW | 500 uW | channel |
 | calibration_time | the search is not built | none | 1000 ns | channel |
-| fine_dnl | latched phase transitions over 20 periods, no mismatch | 0.018 LSB | 0.4 LSB | dnl |
+| fine_dnl | latched phase transitions over 20 periods, 5 mismatch samples | 0.10 to 0.16 LSB | 0.4 LSB | dnl |
 | rearm | photon to anode at 10% of the 3 V excess bias | 29.5 ns | 50 ns | rearm |
 | precision (stretch) | .noise of one starved stage, 2048 transitions | 0.45 LSB | 0.5 LSB | noise |
 | logic_reset | outputs unknown during and after reset | 0 | 0 | reset |
@@ -37,11 +37,25 @@ Figures at the typical corner (tt, 1.2 V core, 3.3 V front end, 27 C), from the 
 | idle_count | count errors after 10 us idle in reset | 0 | 0 | counter |
 | bias_settling | vbn and vbp to 0.1% after a DAC code step | 18.7 ns | 20 ns | bias |
 
-The channel bench also reads a calibration code of 636 for the 80 ns calibration interval, a least-squares code error of 0.62 LSB, and no bubble. At the fast corner the same benches read fine_dnl 0.11 LSB over 5 mismatch samples and rearm 27.7 ns, and at slow rearm 33.0 ns. The ring's tuning range does not reach 1 ns at slow or fast, so the corner rows of the channel are open.
+The channel bench also reads a calibration code of 636 for the 80 ns calibration interval, a least-squares code error of 0.60 LSB, and no bubble. Without mismatch the dnl bench reads 0.018 LSB. At the fast corner the same benches read fine_dnl 0.09 to 0.11 LSB over 5 mismatch samples and rearm 27.7 ns, and at slow rearm 33.0 ns. The ring's tuning range does not reach 1 ns at slow or fast, and at slow the channel converts only 1 of 11 photons, so the corner rows of the channel are open.
 
-The channel bench calibrates (one 4-period reading at the pinned code 32), then converts these photon-to-stop intervals. The front end takes about 2.7 ns from photon to start, so a code of 0 lies near 2.7 ns.
+The channel bench calibrates (one 4-period reading at the pinned code 32), then converts these photon-to-stop intervals. Code 0 lies about 1.4 ns after the photon, which is the start delay of the front end and the sequencer less the stop delay.
 
-CODES_TABLE
+| Photon to stop | Code | Count | Fine code |
+|---|---|---|---|
+| 1.8435 ns | 3 | 0 | 3 |
+| 2.0935 ns | 5 | 0 | 5 |
+| 2.4685 ns | 8 | 1 | 0 |
+| 3.3435 ns | 14 | 1 | 6 |
+| 3.7185 ns | 17 | 2 | 1 |
+| 4.8310 ns | 26 | 3 | 2 |
+| 6.4560 ns | 39 | 4 | 7 |
+| 6.9686 ns | 43 | 5 | 3 |
+| 35.3435 ns | 270 | 33 | 6 |
+| 130.0310 ns | 1028 | 128 | 4 |
+| 240.0310 ns | 1907 | 238 | 3 |
+
+The intervals are read from the waveforms (trigger at 0.5 V, stop pin at vdd/2). The code error is taken against the line through the codes of the shortest and longest interval (0.99 LSB), and the LSB from the pair 3.3435 and 35.3435 ns, 256 codes apart. Run: `signoff sim signoff/kengro.toml channel --corner tt`, schematic, 23 min.
 
 ## Commands
 
@@ -76,17 +90,32 @@ Magic, netgen, KLayout and OpenROAD are named by the specification for the layou
 
 ## Transistors
 
-| Block | Transistors | Budget |
-|---|---|---|
-| kengro_frontend | 21 | 24 |
-| kengro_bias | 29 | 30 |
-| kengro_ring | 62 | 68 |
-| kengro_latch, 8 cells | 80 | 96 |
-| kengro_core, sample buffer and tap | 6 | 4 |
-| kengro_counter | 86 | 84 |
-| kengro_seq | 66 | 40 |
-| channel | 350 | 350 |
+The channel holds 350 transistors, the budget that keeps the channel bench within its run time. MIM and wire-load capacitors are not counted.
+
+| Block | Transistors |
+|---|---|
+| kengro_frontend | 21 |
+| kengro_bias | 29 |
+| kengro_ring | 62 |
+| kengro_latch, 8 cells | 80 |
+| kengro_core, sample buffer and tap | 6 |
+| kengro_counter | 86 |
+| kengro_seq | 66 |
 
 ## Runs
 
-RUNS_TABLE
+Wall times on this 8-core machine, from the whole CI run below, in which the runs share the cores.
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| channel | tt, slow, fast | 24 min, 11 min, 29 min |
+| dnl | 5 mismatch samples at each corner | 2.6 to 3.2 min |
+| edge | tt | 4.1 min |
+| modes | tt | 3.1 min |
+| counter | tt | 2.2 min |
+| noise | each corner | 41 to 45 s |
+| bias | tt | 29 s |
+| rearm | each corner, and again under the planted fault | 16 s |
+| reset | once | under 1 s |
+
+The whole of `.ci/run` on a clean clone took 29 min (1751 s), ending SIGNOFF OPEN with every failure on the pending list and both planted faults caught.
