@@ -55,7 +55,7 @@ The channel bench calibrates (one 4-period reading at the pinned code 32), then 
 | 130.0310 ns | 1028 | 128 | 4 |
 | 240.0310 ns | 1907 | 238 | 3 |
 
-The intervals are read from the waveforms (trigger at 0.5 V, stop pin at vdd/2). The code error is taken against the line through the codes of the shortest and longest interval (0.99 LSB), and the LSB from the pair 3.3435 and 35.3435 ns, 256 codes apart. Run: `signoff sim signoff/kengro.toml channel --corner tt`, schematic, 23 min.
+The intervals are read from the waveforms (trigger at 0.5 V, stop pin at vdd/2). The code error is taken against the line through the codes of the shortest and longest interval (0.99 LSB), and the LSB from the pair 3.3435 and 35.3435 ns, 256 codes apart. Run: `signoff sim signoff/kengro.toml channel --corner tt`, schematic.
 
 ## Commands
 
@@ -108,14 +108,14 @@ Wall times on this 8-core machine, from the whole CI run below, in which the run
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| channel | tt, slow, fast | 24 min, 11 min, 29 min |
-| dnl | 5 mismatch samples at each corner | 2.6 to 3.2 min |
-| edge | tt | 4.1 min |
+| channel | tt, slow, fast | 23 min, 9 min, 27 min |
+| dnl | 5 mismatch samples at each corner | 2.2 to 2.7 min |
+| edge | tt | 4.4 min |
 | modes | tt | 3.1 min |
-| counter | tt | 2.2 min |
-| noise | each corner | 41 to 45 s |
-| bias | tt | 29 s |
-| rearm | each corner, and again under the planted fault | 16 s |
+| counter | tt | 2.1 min |
+| noise | each corner | 35 to 44 s |
+| bias | tt | 30 s |
+| rearm | each corner, and again under the planted fault | 16 to 17 s |
 | reset | once | under 1 s |
 
-The whole of `.ci/run` on a clean clone took 29 min (1751 s), ending SIGNOFF OPEN with every failure on the pending list and both planted faults caught.
+The whole of `.ci/run` on a clean clone took 28 min (1665 s), ending SIGNOFF OPEN with every failure on the pending list and both planted faults caught.
