@@ -33,7 +33,7 @@ xd5 msb code5 vdd 0 binv
 
 * bias under test, loaded by the ring held at run low
 iref vdda iref 10u
-xdut iref code0 code1 code2 code3 code4 code5 vbn vbp iquench idetect vdda 0 kengro_bias
+xdut iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iquench idetect vdda 0 kengro_bias
 vrun run 0 0
 vrst rst 0 0
 xring vbn vbp run rst p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 kengro_ring
@@ -49,7 +49,7 @@ xdt dt dt 0 0 sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * same bias at the largest ring load the interface allows
 iref2 vdd iref2 10u
-xmax iref2 code0 code1 code2 code3 code4 code5 vbn2 vbp2 iq2 id2 vdd 0 kengro_bias
+xmax iref2 code0 code1 code2 code3 code4 code5 vbn2 vbp2 vseq2 iq2 id2 vdd 0 kengro_bias
 xcn vbn2 0 cparasitic c=150f
 xcp vbp2 0 cparasitic c=300f
 xtn tn vbn2 0 0 sg13_lv_nmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -69,7 +69,7 @@ bb3 b3 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 bb4 b4 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 bb5 b5 0 v={vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
 iref3 vdd iref3 10u
-xdc iref3 b0 b1 b2 b3 b4 b5 vbn3 vbp3 iq3 id3 vdd 0 kengro_bias
+xdc iref3 b0 b1 b2 b3 b4 b5 vbn3 vbp3 vseq3 iq3 id3 vdd 0 kengro_bias
 xiq3 iq3 iq3 0 0 sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xid3 id3 id3 0 0 sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsense3 vbn3 vbp3 in3 ip3 vdd 0 sense

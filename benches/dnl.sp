@@ -31,7 +31,7 @@ xd2 c2n code2 vdd vss binv
 xd3 c3n code3 vdd vss binv
 xd4 c4n code4 vdd vss binv
 xd5 c5n code5 vdd vss binv
-xbias iref code0 code1 code2 code3 code4 code5 vbn vbp iq idt vdd vss kengro_bias
+xbias iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iq idt vdd vss kengro_bias
 xiq iq iq vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xidt idt idt vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

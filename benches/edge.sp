@@ -36,8 +36,8 @@ vcalstop cal_stop 0 0
 vclear clear_source 0 pwl(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0)
 rclear clear_source clear 2k
 
-xbias iref code0 code1 code2 code3 code4 code5 vbn vbp iquench idetect vdd 0 kengro_bias
-xseq hit arm cal_mode cal_start cal_stop stop clear vbn run rst sample strobe valid vdd 0 kengro_seq
+xbias iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iquench idetect vdd 0 kengro_bias
+xseq hit arm cal_mode cal_start cal_stop stop clear vseq run rst sample strobe valid vdd 0 kengro_seq
 xcore vbn vbp run rst sample q0 q1 q2 q3 q4 q5 q6 q7 tap0 vdd 0 kengro_core
 xcounter tap0 rst valid c0 c1 c2 c3 c4 c5 c6 c7 ovf vdd 0 kengro_counter
 

@@ -29,7 +29,7 @@ rcode2 low code2 2k
 rcode3 low code3 2k
 rcode4 low code4 2k
 rcode5 code5_src code5 2k
-xbias iref code0 code1 code2 code3 code4 code5 vbn vbp iquench idetect vdd 0 kengro_bias
+xbias iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iquench idetect vdd 0 kengro_bias
 xc_vbn vbn 0 cparasitic c=150f
 xc_vbp vbp 0 cparasitic c=300f
 

@@ -1,4 +1,4 @@
-.subckt kengro_bias iref code0 code1 code2 code3 code4 code5 vbn vbp iquench idetect vdd vss
+.subckt kengro_bias iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iquench idetect vdd vss
 
 * reference diode
 xref iref iref vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=64 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ thick oxide lifts the diode near the dac drains
@@ -40,5 +40,9 @@ xfold pf iref vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=8 ad=0.102p as=0.102p pd=1
 xdf pf pf vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=5 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xquench iquench pf vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=12 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xdetect idetect pf vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* sequencer bias, fixed and outside the dac
+xseqm vseq pf vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=20 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 5 uA
+xseqd vseq vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 10 uA per um, as vbn at code 32
 
 .ends

@@ -1,4 +1,4 @@
-.subckt kengro_seq hit arm cal_mode cal_start cal_stop stop clear vbn run rst sample strobe valid vdd vss
+.subckt kengro_seq hit arm cal_mode cal_start cal_stop stop clear vseq run rst sample strobe valid vdd vss
 
 * cal_mode complement
 xmcalp calb cal_mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -69,10 +69,10 @@ xmvn valid startb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u
 xmrsp rst valid vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ring and counter reset gates
 xmrsn rst valid vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* settle delay, starved from vbn so it tracks the ring
+* settle delay, starved from the fixed vseq
 xmd1p ramp1 stopped vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmd1n ramp1 stopped foot1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmd1s foot1 vbn vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of idac
+xmd1s foot1 vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 5 uA
 xcd1 ramp1 vss cap_cmim w=2.4u l=2.4u $ 8.6 ff, about 1.3 ns at 5 ua
 xma1p settled ramp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xma1n settled ramp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -80,7 +80,7 @@ xma1n settled ramp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1
 * sample window
 xmd2p ramp2 settled vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmd2n ramp2 settled foot2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmd2s foot2 vbn vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmd2s foot2 vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcd2 ramp2 vss cap_cmim w=2.7u l=2.7u $ 11 ff, about 1.8 ns, so strobe follows the slowest ripple
 xma2p strobe ramp2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xma2n strobe ramp2 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -88,7 +88,7 @@ xma2n strobe ramp2 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.
 * hold after strobe
 xmd3p ramp3 strobe vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmd3n ramp3 strobe foot3 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmd3s foot3 vbn vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmd3s foot3 vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcd3 ramp3 vss cap_cmim w=2.3u l=2.3u
 xma3p done ramp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xma3n done ramp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
