@@ -1,90 +1,92 @@
 .subckt kengro_ring vbn vbp run rst p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
 * stage 0, p(k) driven from p(k+3)
-xmph0 cp0 runb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=3.36u ps=7.36u
-xmps0 ap0 vbp cp0 vdd sg13_lv_pmos w=14.4u l=0.3u ng=4 ad=2.448p as=3.672p pd=8.56u ps=15.76u $ tail of the stage, 7.2 Idac
-xmpi0 p0 p3 ap0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpi4 p4 p7 ap0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmni0 p0 p3 an0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmni4 p4 p7 an0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmns0 an0 vbn cn0 vss sg13_lv_nmos w=7.2u l=0.3u ng=4 ad=1.224p as=1.836p pd=4.96u ps=8.56u $ tail of the stage, 7.2 Idac
-xmnf0 cn0 run vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.36u ps=4.36u
+xmph0 cp0 runb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u $ run switch on the rail side, its node sits at vdd while running
+xmps0 ap0 vbp cp0 vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u $ tail, short so the floor stays low
+xmpi0 p0 p3 ap0 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ input, strong against the tail at 1.08 V and ss
+xmpi4 p4 p7 ap0 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmni0 p0 p3 an0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmni4 p4 p7 an0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmns0 an0 vbn cn0 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=3.68u ps=7.36u
+xmnf0 cn0 run vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 
 * stage 1
-xmph1 cp1 runb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=3.36u ps=7.36u
-xmps1 ap1 vbp cp1 vdd sg13_lv_pmos w=14.4u l=0.3u ng=4 ad=2.448p as=3.672p pd=8.56u ps=15.76u
-xmpi1 p1 p4 ap1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpi5 p5 p0 ap1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmni1 p1 p4 an1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmni5 p5 p0 an1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmns1 an1 vbn cn1 vss sg13_lv_nmos w=7.2u l=0.3u ng=4 ad=1.224p as=1.836p pd=4.96u ps=8.56u
-xmnf1 cn1 run vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.36u ps=4.36u
+xmph1 cp1 runb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u
+xmps1 ap1 vbp cp1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u
+xmpi1 p1 p4 ap1 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmpi5 p5 p0 ap1 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmni1 p1 p4 an1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmni5 p5 p0 an1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmns1 an1 vbn cn1 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=3.68u ps=7.36u
+xmnf1 cn1 run vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 
 * stage 2
-xmph2 cp2 runb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=3.36u ps=7.36u
-xmps2 ap2 vbp cp2 vdd sg13_lv_pmos w=14.4u l=0.3u ng=4 ad=2.448p as=3.672p pd=8.56u ps=15.76u
-xmpi2 p2 p5 ap2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpi6 p6 p1 ap2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmni2 p2 p5 an2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmni6 p6 p1 an2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmns2 an2 vbn cn2 vss sg13_lv_nmos w=7.2u l=0.3u ng=4 ad=1.224p as=1.836p pd=4.96u ps=8.56u
-xmnf2 cn2 run vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.36u ps=4.36u
+xmph2 cp2 runb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u
+xmps2 ap2 vbp cp2 vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u
+xmpi2 p2 p5 ap2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmpi6 p6 p1 ap2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmni2 p2 p5 an2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmni6 p6 p1 an2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmns2 an2 vbn cn2 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=3.68u ps=7.36u
+xmnf2 cn2 run vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 
 * stage 3
-xmph3 cp3 runb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=3.36u ps=7.36u
-xmps3 ap3 vbp cp3 vdd sg13_lv_pmos w=14.4u l=0.3u ng=4 ad=2.448p as=3.672p pd=8.56u ps=15.76u
-xmpi3 p3 p6 ap3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpi7 p7 p2 ap3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmni3 p3 p6 an3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmni7 p7 p2 an3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmns3 an3 vbn cn3 vss sg13_lv_nmos w=7.2u l=0.3u ng=4 ad=1.224p as=1.836p pd=4.96u ps=8.56u
-xmnf3 cn3 run vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.36u ps=4.36u
+xmph3 cp3 runb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u
+xmps3 ap3 vbp cp3 vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u
+xmpi3 p3 p6 ap3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmpi7 p7 p2 ap3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmni3 p3 p6 an3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmni7 p7 p2 an3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmns3 an3 vbn cn3 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=3.68u ps=7.36u
+xmnf3 cn3 run vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 
-* cross-coupled keepers
-xmkp0 p0 p4 kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkn0 p0 p4 kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkp4 p4 p0 kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkn4 p4 p0 kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkp1 p1 p5 kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkn1 p1 p5 kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkp5 p5 p1 kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkn5 p5 p1 kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkp2 p2 p6 kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkn2 p2 p6 kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkp6 p6 p2 kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkn6 p6 p2 kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkp3 p3 p7 kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkn3 p3 p7 kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkp7 p7 p3 kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkn7 p7 p3 kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* keepers, cross-coupled on the rails
+xmkp0 p0 p4 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ about a sixth of the inputs, enough to hold the pair complementary
+xmkn0 p0 p4 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkp4 p4 p0 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkn4 p4 p0 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkp1 p1 p5 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkn1 p1 p5 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkp5 p5 p1 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkn5 p5 p1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkp2 p2 p6 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkn2 p2 p6 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkp6 p6 p2 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkn6 p6 p2 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkp3 p3 p7 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkn3 p3 p7 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkp7 p7 p3 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmkn7 p7 p3 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 
-* keeper rails, weak while running
-xmkpw kp vss vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmknw kn vdd vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmkps kp run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ strong while run is low
-xmkns kn runb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong while run is low
+* run inverter for the pmos switches
+xmrp runb run vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
+xmrn runb run vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* run inverter
-xmrp runb run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* bias charge return
+* When run rises, the pending stage's tails turn on from cut-off and draw gate
+* charge from vbn and vbp. A replica tail on each line does the reverse at the
+* same edge, on while stopped with no drain voltage and cut off while running,
+* so the first periods are not stretched at any corner.
+xmcbp runbb runb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the replica after its switch has opened
+xmcbn runbb runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmcn runbb vbn ccn vss sg13_lv_nmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u
+xmcnf ccn runb vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u
+xmcp runb vbp ccp vdd sg13_lv_pmos w=6.6u l=0.13u ng=1 ad=2.244p as=2.244p pd=14.88u ps=14.88u
+xmcph ccp run vdd vdd sg13_lv_pmos w=8.8u l=0.13u ng=1 ad=2.992p as=2.992p pd=18.28u ps=18.28u
 
-* reset to p0=1, p1=p2=p3=0
-xmr0 p0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ dummy for equal phase load
+* reset to p0=1, p1=p2=p3=0, the keepers set the complements
 xmr1 p1 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmr2 p2 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmr3 p3 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmr4 p4 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmr5 p5 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmr6 p6 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmr7 p7 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * phase wires
-xcw0 p0 vss cparasitic c=2f
-xcw1 p1 vss cparasitic c=2f
-xcw2 p2 vss cparasitic c=2f
-xcw3 p3 vss cparasitic c=2f
-xcw4 p4 vss cparasitic c=2f
-xcw5 p5 vss cparasitic c=2f
-xcw6 p6 vss cparasitic c=2f
-xcw7 p7 vss cparasitic c=2f
+xcw0 p0 vss cparasitic c=2.5f
+xcw1 p1 vss cparasitic c=2.5f
+xcw2 p2 vss cparasitic c=2.5f
+xcw3 p3 vss cparasitic c=2.5f
+xcw4 p4 vss cparasitic c=2.5f
+xcw5 p5 vss cparasitic c=2.5f
+xcw6 p6 vss cparasitic c=2.5f
+xcw7 p7 vss cparasitic c=2.5f
 .ends
