@@ -32,6 +32,9 @@ rcode5 code5_src code5 2k
 xbias iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iquench idetect vdd 0 kengro_bias
 xc_vbn vbn 0 cparasitic c=150f
 xc_vbp vbp 0 cparasitic c=300f
+* block-to-block wires of the channel
+xw_quench iquench 0 cparasitic c=8f
+xw_detect idetect 0 cparasitic c=8f
 
 * arm driver
 varm arm_n 0 pulse({vdd} 0 {tarm} 80p 80p 1 2)
@@ -112,11 +115,17 @@ if trig_max > 0.5
   end
 end
 
-* det and the first thin-oxide gates
+* det, and n1 on the first thin-oxide gates
+let det_max = -1
+let n1_max = -1
 meas tran det_max max v(xfe.det)
 meas tran n1_max max v(xfe.n1)
-echo "det_max_v = $&det_max"
-echo "n1_max_v = $&n1_max"
+if n1_max > 0
+  let n1_margin_mv = (vddc - n1_max)*1000
+  echo "det_max_v = $&det_max"
+  echo "n1_max_v = $&n1_max"
+  echo "n1_margin_mv = $&n1_margin_mv"
+end
 
 * threshold on the slow ramp
 meas tran hit_ramp max v(hit) from=$&trampc to=$&tstopc
