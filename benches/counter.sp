@@ -130,6 +130,17 @@ while n <= 1
   let n = n + 1
 end
 
+* swing of c0 within the first top-rate burst, once the clock has settled
+let tswing = tfirstc + 5n
+let tswingend = tfirstc + nfirstc*tperc
+let c0_low_v = -10
+let c0_high_v = -10
+meas tran c0_low_v min v(c0) from=$&tswing to=$&tswingend
+meas tran c0_high_v max v(c0) from=$&tswing to=$&tswingend
+if c0_low_v < -1 or c0_high_v < -1
+  let failed = failed + 1
+end
+
 * ripple on the 127 to 128 carry and the wrap
 let ripple_ns = 0
 let te = -1
@@ -264,6 +275,16 @@ if droop_c7_high_mv > droop_mv
   let droop_mv = droop_c7_high_mv
 end
 print droop_y7_high_mv droop_c7_low_mv droop_x7_high_mv droop_y7_low_mv droop_c7_high_mv
+
+* highest level of the floating nodes of stage 7, which c7 lifts above vdd as it rises
+let tcount = t0 + 340n
+let x7_peak_v = -1
+let y7_peak_v = -1
+meas tran x7_peak_v max v(xdut.x7) from=$&t0 to=$&tcount
+meas tran y7_peak_v max v(xdut.y7) from=$&t0 to=$&tcount
+if x7_peak_v < 0 or y7_peak_v < 0
+  let failed = failed + 1
+end
 
 * supply while counting at 1 GHz
 meas tran icount avg i(vcnt) from=10.01u to=10.31u

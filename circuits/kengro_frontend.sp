@@ -25,16 +25,16 @@ xq_byp vss iquench vss vss sg13_hv_nmos w=20u l=10u ng=2 ad=3.4p as=6.8p pd=20.6
 
 * detector
 xd_ref idetect idetect vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u $ wide diode, so the load sits near weak inversion
-xd_load det kick vss vss sg13_hv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u $ 0.25 uA
+xd_load det kick vss vss sg13_hv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u $ 1:8 of the diode
 xr_kick kick idetect vss rhigh w=0.5e-6 l=150e-6
 xc_kick anode kick cap_cmim w=2.5u l=2.5u
-xr_det det vss vss rhigh w=0.5e-6 l=80e-6 $ about 220 kOhm at typical
+xr_det det vss vss rhigh w=0.5e-6 l=80e-6 $ about 240 kOhm at typical
 xd_in det anode vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xc_det det vss cparasitic c=0.5f
 
 * The avalanche lifts the load gate through xc_kick, so det falls in well under
-* a nanosecond. xr_kick keeps the kick off the diode and lets the load idle at
-* a quarter of a microamp.
+* a nanosecond. xr_kick keeps the kick off the diode, so the load can idle at
+* under half a microamp and still draw about 100 uA when kicked.
 
 * The trip current is the load plus det over xr_det. det trips near vdd minus
 * the pmos threshold, and rhigh is lowest at the fast corner and hot, so the
