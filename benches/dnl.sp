@@ -81,7 +81,7 @@ repeat 3
     let k = k + 1
   end
   reset
-  tran 10p 12.5n
+  tran 10p 15n
   let ta = -1
   let tb = -1
   meas tran ta when v(q0)=$&half rise=5
@@ -107,7 +107,7 @@ repeat 6
     let k = k + 1
   end
   reset
-  tran 10p 12.5n
+  tran 10p 15n
   let ta = -1
   let tb = -1
   meas tran ta when v(q0)=$&half rise=5

@@ -24,29 +24,26 @@ xbias iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iq idt vdd vss kengr
 xiq iq iq vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xidt idt idt vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* half stage as in the ring, tail switches on
+* half stage as in the ring, run switches on
 vin in 0 dc 0.6 ac 1
-xph cp vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=3.36u ps=7.36u
-xps ap vbp cp vdd sg13_lv_pmos w=14.4u l=0.3u ng=4 ad=2.448p as=3.672p pd=8.56u ps=15.76u
-xpi out in ap vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xni out in an vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xns an vbn cn vss sg13_lv_nmos w=7.2u l=0.3u ng=4 ad=1.224p as=1.836p pd=4.96u ps=8.56u
-xnf cn vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.36u ps=4.36u
+xph cp vss vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u
+xps ap vbp cp vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u
+xpi out in ap vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xni out in an vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xns an vbn cn vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=3.68u ps=7.36u
+xnf cn vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 
-* its load in the ring: next stage input, keepers, reset drain, latch cell, wire
+* its load in the ring: next stage input, keeper pair, latch cell, wire
 vnext nd 0 0.6
-xnp nd out nd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnn nd out nd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnp nd out nd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xnn nd out nd vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 vcomp comp 0 0.6
-xkp1 out comp kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xkn1 out comp kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xkp2 comp out kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xkn2 comp out kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xkpw kp vss vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xknw kn vdd vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xr out vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xkp1 out comp vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xkn1 out comp vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xkp2 comp out vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xkn2 comp out vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xlt out vss vdd qt tapbt vdd vss kengro_latch
-xcw out vss cparasitic c=2f
+xcw out vss cparasitic c=2.5f
 .nodeset v(xlt.x)=0
 
 * running ring with its latch cells opaque, on separate supplies
@@ -74,7 +71,7 @@ let half = vddc/2
 
 * ring at code 32, slew of p0 at its trip point, power
 save v(p0) v(p1) v(p5) v(run) i(vring) i(vlat)
-tran 10p 9n
+tran 10p 10n
 meas tran ta when v(p0)=$&half rise=3
 meas tran tb when v(p0)=$&half rise=5
 meas tran tf when v(p0)=$&half fall=4
