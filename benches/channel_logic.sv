@@ -15,7 +15,8 @@ module channel_logic (
     output logic cal_mode,
     output logic cal_start,
     output logic cal_stop,
-    output logic clear
+    output logic clear,
+    output logic [5:0] dac_code
 );
 
     logic [10:0] code;
@@ -36,8 +37,13 @@ module channel_logic (
             $display("kengro empty time_ns=%0.3f", $realtime);
     end
 
+    always @(posedge clk)
+        if (ctrl.state == ctrl.CalRead)
+            $display("kengro step time_ns=%0.3f dac_code=%0d reading=%0d strobed=%0d kept=%0d",
+                     $realtime, dac_code, ctrl.captured_code, ctrl.step_strobed, ctrl.step_fits);
+
     always @(posedge cal_done)
-        $display("kengro calibrated time_ns=%0.3f cal_code=%0d timeout=%0d", $realtime, cal_code, cal_timeout);
+        $display("kengro calibrated time_ns=%0.3f dac_code=%0d cal_code=%0d timeout=%0d", $realtime, dac_code, cal_code, cal_timeout);
 
     always @(posedge strobe)
         $display("kengro strobe time_ns=%0.3f valid=%0d ovf=%0d count=%0d q=%b", $realtime, valid, ovf, count, q);

@@ -11,6 +11,7 @@ module reset_test;
     logic [7:0]  q = 8'h00;
     logic [7:0]  count = 8'h00;
     logic        arm, cal_mode, cal_start, cal_stop, clear;
+    logic [5:0]  dac_code;
     logic [10:0] code, cal_code;
     logic        code_ready, code_bubble, code_overflow, empty_frame, cal_done, cal_timeout;
 
@@ -18,12 +19,12 @@ module reset_test;
 
     always #10 clk = ~clk;
 
-    wire [36:0] outputs = {arm, cal_mode, cal_start, cal_stop, clear, code, code_ready, code_bubble,
+    wire [42:0] outputs = {arm, cal_mode, cal_start, cal_stop, clear, dac_code, code, code_ready, code_bubble,
                            code_overflow, empty_frame, cal_code, cal_done, cal_timeout};
 
-    function automatic int unknown_bits(input logic [36:0] value);
+    function automatic int unknown_bits(input logic [42:0] value);
         int total = 0;
-        for (int bit_index = 0; bit_index < 37; bit_index++)
+        for (int bit_index = 0; bit_index < 43; bit_index++)
             if ($isunknown(value[bit_index])) total++;
         return total;
     endfunction

@@ -5,12 +5,12 @@ xmcalp calb cal_mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=
 xmcaln calb cal_mode vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * hit edge window
-xmh1p hitd1 hit vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l sets a window of about 0.2 ns
-xmh1n hitd1 hit vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmh2p hitd2 hitd1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmh2n hitd2 hitd1 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmh3p hitd3 hitd2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmh3n hitd3 hitd2 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmh1p hitd1 hit vdd vdd sg13_lv_pmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l sets a window of about 0.6 ns, 0.9 ns at slow
+xmh1n hitd1 hit vss vss sg13_lv_nmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmh2p hitd2 hitd1 vdd vdd sg13_lv_pmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmh2n hitd2 hitd1 vss vss sg13_lv_nmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmh3p hitd3 hitd2 vdd vdd sg13_lv_pmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmh3n hitd3 hitd2 vss vss sg13_lv_nmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * start set by a hit edge while armed, out of calibration and not stopped
 xmsh1 startb hit sh1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ five high, each wide enough to beat the keeper in 0.1 ns
@@ -23,9 +23,9 @@ xmsh5 sh4 stoppedb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u 
 xmsc1 startb cal_start vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * start latch
-xmsap started startb vdd vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak so the reset stack wins
+xmsap started startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ flips the latch inside the hit window at slow, the 1u resets still win
 xmsan started startb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmsbp startb started vdd vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak so the set stacks win
+xmsbp startb started vdd vdd sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak so the set stacks win, short enough to clear startb within the dead time
 xmsbn startb started vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmsr1 started done vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmsr2 started clear vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -51,7 +51,7 @@ xmtc3 tc2 cal_mode vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u 
 * stop latch
 xmtap stopped stoppedb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong, stopped carries the freeze
 xmtan stopped stoppedb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmtbp stoppedb stopped vdd vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtbp stoppedb stopped vdd vdd sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak so the set stacks win, short so stoppedb is clear before the reset ends
 xmtbn stoppedb stopped vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmtr1 stopped done tr1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stopped clears only after started, so run cannot glitch
 xmtr3 tr1 startb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -70,26 +70,26 @@ xmrsp rst valid vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=
 xmrsn rst valid vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * settle delay, starved from the fixed vseq
-xmd1p ramp1 stopped vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmd1p ramp1 stopped vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ wide, the chain unwinds through the three precharges
 xmd1n ramp1 stopped foot1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmd1s foot1 vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 5 uA
-xcd1 ramp1 vss cap_cmim w=2.4u l=2.4u $ 8.6 ff, about 1.3 ns at 5 ua
+xcd1 ramp1 vss cap_cmim w=2.7u l=2.7u $ sample 2.8 ns after the freeze at slow, past the keepers with 30% to spare
 xma1p settled ramp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xma1n settled ramp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * sample window
-xmd2p ramp2 settled vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmd2p ramp2 settled vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmd2n ramp2 settled foot2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmd2s foot2 vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcd2 ramp2 vss cap_cmim w=2.7u l=2.7u $ 11 ff, about 1.8 ns, so strobe follows the slowest ripple
+xcd2 ramp2 vss cap_cmim w=1.85u l=1.85u $ strobe after a late count edge and 1.3 times the full ripple at slow
 xma2p strobe ramp2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xma2n strobe ramp2 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * hold after strobe
-xmd3p ramp3 strobe vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmd3p ramp3 strobe vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmd3n ramp3 strobe foot3 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmd3s foot3 vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcd3 ramp3 vss cap_cmim w=2.3u l=2.3u
+xcd3 ramp3 vss cap_cmim w=1.2u l=1.2u $ near the smallest mim, the hold is mostly the latch reset
 xma3p done ramp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xma3n done ramp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 

@@ -1,14 +1,47 @@
 Control logic
 =============
 
-``kengro_ctrl`` is the synthesisable logic beside the analog macro. It captures every conversion on strobe, decodes the fine code, hands out the 11-bit code in the reference clock domain, and runs the start-up sequence that gates the SPAD, takes one calibration reading and ungates. The search on the DAC code is not built yet, so the DAC code stays a pin of the channel and the calibration reading is recorded, not acted on.
+``kengro_ctrl`` is the synthesisable logic beside the analog macro. It captures every conversion on strobe, decodes the fine code, hands out the 11-bit code in the reference clock domain, and runs the start-up sequence that gates the SPAD, searches the DAC code of the ring and ungates.
 
 Capture and decode
 ------------------
 
-The capture register is clocked by the macro's strobe and holds valid, ovf, count and q. The macro keeps them stable for at least 1.0 ns after strobe rises (the sequencer's hold delay). A toggle on every strobe crosses into the reference domain through three flip-flops, and a change of the toggle marks a new capture. Conversions therefore must be at least three reference periods (60 ns) apart, which the 256 ns laser period gives.
+The capture register is clocked by the macro's strobe and holds valid, ovf, count and q, together with the logic's own cal_mode. The macro keeps its outputs stable for at least 1.0 ns after strobe rises (the sequencer's hold delay). A toggle on every strobe crosses into the reference domain through three flip-flops, and a change of the toggle marks a new capture. Conversions therefore must be at least three reference periods (60 ns) apart, which the 256 ns laser period gives.
 
 ``kengro_decode`` takes the true phases q0 to q3 as a Johnson code whose zero is the state just after p0 rose (q0 = 1, q1 = q2 = q3 = 0). With q0 high the fine code is the number of ones in q1 to q3, with q0 low it is 4 plus the number of zeros. A state outside the Johnson code, or a complement q4 to q7 that does not disagree with its true phase, sets ``code_bubble``. The code is ``8 * count + fine``, and an overflow gives 2047 with ``code_overflow`` set.
+
+Calibration search
+------------------
+
+On enable the logic gates the SPAD, raises cal_mode and issues clear, then searches the 6-bit DAC code from the MSB. Each step sets its trial bit, waits one reference period for the bias, pulses cal_start on a reference edge and cal_stop four periods (80 ns) later, and keeps the bit only if the step's reading is at most the threshold T. A reading that ends with the counter's overflow, an invalid capture, or no strobe before the step's decision counts as above T. After the sixth step cal_mode falls, and one period later arm and cal_done rise. The sequence is counted in reference edges from the first edge that sees enable:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Action
+   * - 0
+     - cal_mode high, arm low
+   * - 1
+     - clear for one period, dac_code 0
+   * - 2
+     - trial bit 5 set
+   * - 3, 7
+     - cal_start, cal_stop
+   * - 8
+     - bit 5 kept or cleared, trial bit 4 set
+   * - 9 to 38
+     - five more steps of six periods
+   * - 38
+     - bit 0 decided, cal_mode low
+   * - 39
+     - arm high, cal_done high
+
+The search ends 39 reference periods after the first edge, so cal_done follows enable by 780 to 800 ns. Laser stops keep arriving through the search, and the sequencer ignores them while cal_mode is high.
+
+The threshold is the module parameter ``Threshold``, T = 640 (1 + s/2) − L, where s is the largest frequency step between adjacent codes and L the reading lost to the start and stop latencies of a calibration run. With s = 1.8 % (the bound of the tuning range) and L = 3.94 at typical, T = 641. L at slow and fast, and s of the redesigned ring, are not measured yet, and T follows them.
+
+A step decides on the capture register one period after cal_stop, without the synchroniser. This is a timing exception: the strobe of a calibration run follows cal_stop by at most the dead time (below 8 ns), so the capture is stable 12 ns before the reference edge that reads it. The step also compares the capture toggle with its value at cal_start to see that a strobe came. The last step's toggle still reaches the synchroniser after the search has ended, and the recorded cal_mode keeps it from being taken as a conversion.
 
 Sequencing
 ----------
@@ -20,20 +53,23 @@ Sequencing
      - Outputs
      - Next
    * - Idle
-     - arm low, cal_mode low
-     - CalClear when enable is high (cal_mode rises)
+     - arm low, cal_mode high
+     - CalClear when enable is high
    * - CalClear
-     - clear for one period
-     - CalSettle
-   * - CalSettle
-     - one period for the bias, cal_start on the next edge
+     - clear for one period, dac_code 0, trial bit 5
+     - CalTrial
+   * - CalTrial
+     - trial bit set on dac_code
+     - CalBias
+   * - CalBias
+     - one period for the bias, then cal_start on the next edge
      - CalCount
    * - CalCount
      - cal_stop four periods after cal_start
      - CalRead
    * - CalRead
-     - waits for the capture, at most seven periods
-     - Ungate, dropping cal_mode
+     - trial bit kept or cleared, next trial bit set
+     - CalBias, or Ungate after bit 0 with cal_mode low
    * - Ungate
      - arm high, cal_done high
      - Convert
@@ -41,7 +77,7 @@ Sequencing
      - a result for every valid strobe, ``empty_frame`` for a strobe without a start
      - Idle when enable falls
 
-cal_mode falls one period before arm rises, and the macro's start latch only takes a hit edge while arm is high, so a SPAD still above the detector threshold when the gate opens gives no start. A missing calibration strobe sets ``cal_timeout``.
+cal_mode falls one period before arm rises, and the macro's start latch only takes a hit edge while arm is high, so a SPAD still above the detector threshold when the gate opens gives no start. A step without a strobe sets ``cal_timeout``.
 
 Ports
 -----
@@ -58,7 +94,7 @@ Ports
    * - strobe, valid, ovf, q[7:0], count[7:0]
      - in
      - from the macro
-   * - arm, cal_mode, cal_start, cal_stop, clear
+   * - arm, cal_mode, cal_start, cal_stop, clear, dac_code[5:0]
      - out
      - to the macro, registered
    * - code[10:0], code_ready, code_bubble, code_overflow, empty_frame
@@ -66,6 +102,45 @@ Ports
      - conversion result, code_ready high for one period
    * - cal_code[10:0], cal_done, cal_timeout
      - out
-     - calibration reading
+     - reading of the last search step, end of calibration, a step without a strobe
 
-In ngspice the logic runs through d_cosim under Icarus (``benches/channel_logic.sv`` wraps it and prints each result), with 2 ps on the input bridges and 5 ps in the co-simulation. Its outputs reach the macro through a 60 ps edge and 2 kOhm, and every macro output carries a 2 fF standard-cell input.
+In ngspice the logic runs through d_cosim under Icarus (``benches/channel_logic.sv`` wraps it and prints each search step, each strobe and each result), with 2 ps on the input bridges and 5 ps in the co-simulation. Its outputs, the DAC code among them, reach the macro through a 60 ps edge, 2 kOhm and 5 fF of wire, and every macro output carries a 2 fF standard-cell input.
+
+Search at typical
+-----------------
+
+The channel bench runs the search with laser stops every 256 ns, three of them inside the search. The post script takes the ring period P from the tap0 rises inside each step's 80 ns window (the first five periods left out) and L = 80 ns / (P / 8) − reading at the step whose period lies nearest 1 ns. Run: ``signoff sim signoff/kengro.toml channel --corner tt``, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial code
+     - Reading
+     - Bit
+     - Period
+   * - 32
+     - 636
+     - kept
+     - 1.00005 ns
+   * - 48
+     - 676
+     - cleared
+     - 0.94266 ns
+   * - 40
+     - 657
+     - cleared
+     - 0.96939 ns
+   * - 36
+     - 648
+     - cleared
+     - 0.98412 ns
+   * - 34
+     - 642
+     - cleared
+     - 0.99202 ns
+   * - 33
+     - 640
+     - kept
+     - 0.99604 ns
+
+The search ends on code 33 with cal_done 795.0 ns after enable, and L = 3.94 from code 32. The channel's conversions after the search are in the project's README. The Icarus reset test (``make reset-test``) reads no unknown output during or after reset, and its planted fault, which leaves cal_code out of the reset, reads 22.

@@ -1,22 +1,22 @@
 Sequencer
 =========
 
-``kengro_seq`` turns the hit, stop and calibration inputs into the ring's run and reset, the latches' sample pulse, and the strobe and valid outputs. It holds two set-reset latches and a chain of three delays starved from vbn, so its timing follows the ring's current and needs no kit flip-flop or delay cell. It has 66 transistors and three MIM capacitors.
+``kengro_seq`` turns the hit, stop and calibration inputs into the ring's run and reset, the latches' sample pulse, and the strobe and valid outputs. It holds two set-reset latches and a chain of three delays, each a starved inverter charging a MIM capacitor from the fixed bias vseq, so its timing does not move with the DAC code and needs no kit flip-flop or delay cell. It has 66 transistors and three MIM capacitors.
 
 Operation
 ---------
 
-The start latch is set by a rising edge of hit while arm is high, cal_mode low and the channel not stopped. The edge is a window of three inverters with long channels (about 0.35 ns) in series with hit itself, so a level change of arm, cal_mode or the stop state never counts as an edge. In calibration the latch is set instead by cal_start, which the logic raises on a reference edge. Once set, the latch is cleared only by the self-timed reset or by clear, so a later hit edge with arm low (gating during a conversion) leaves it set.
+The start latch is set by a rising edge of hit while arm is high, cal_mode low and the channel not stopped. The edge is a window of three inverters with long channels (l = 0.8 um) in series with hit itself, so a level change of arm, cal_mode or the stop state never counts as an edge. In calibration the latch is set instead by cal_start, which the logic raises on a reference edge. Once set, the latch is cleared only by the self-timed reset or by clear, so a later hit edge with arm low (gating during a conversion) leaves it set.
 
-The stop latch is set by a rising edge of the stop pin while cal_mode is low, through the same kind of window. In calibration it is set only by cal_stop, and only while the start latch is set. The logic holds cal_stop high for a whole reference period, longer than the post-stop sequence, so without that condition the stop latch would set again after the reset.
+The stop latch is set by a rising edge of the stop pin while cal_mode is low, through the same kind of window (l = 0.5 um). In calibration it is set only by cal_stop, and only while the start latch is set. The logic holds cal_stop high for a whole reference period, longer than the post-stop sequence, so without that condition the stop latch would set again after the reset.
 
 ``run`` is started and not stopped. ``rst`` is the complement of started. It holds ring and counter in reset from the end of a conversion until the next start, and is released together with run, 1 ns before the first counted edge.
 
-After the stop latch sets, three delays follow, each a starved inverter charging a MIM capacitor from a vbn mirror of half the DAC current:
+After the stop latch sets, three delays follow:
 
 1. settle: the keepers resolve a frozen stage, then sample rises and opens the latches. The sample gate is a NOR of the first ramp and strobe, and the core's sample buffer squares its edge.
-2. sample window: sample falls and strobe rises. By then the counter's ripple has settled.
-3. hold: the reset clears the start latch, then the stop latch, and the chain returns at once because its falling edges are not starved.
+2. sample window: the counter's ripple settles, then strobe rises and sample falls.
+3. hold: the reset (done) clears the start latch, then the stop latch, and the chain unwinds through the three precharge PMOS, which ends the reset.
 
 valid is the buffered start latch and falls at the reset, so it is stable across strobe. It is also the inverted reset of the counter. clear resets both latches, and so the ring and the counter through rst. The phase latches are not cleared. They keep q until the next sample, and the logic reads q only on strobe.
 
@@ -35,9 +35,9 @@ Ports
    * - arm, cal_mode, cal_start, cal_stop, clear, stop
      - in
      - 1.2 V inputs from the logic and the laser
-   * - vbn
+   * - vseq
      - in
-     - ring bias, mirrored for the three delays
+     - gate of the bias's fixed 5 uA diode (w = 0.5 um, l = 0.3 um), mirrored for the three delays
    * - run, rst, sample
      - out
      - ring and latch control
@@ -45,27 +45,96 @@ Ports
      - out
      - to the logic's capture register
 
+Delays
+------
+
+Each delay is a ramp of 5 uA, the current of the vseq diode into a foot device of the same size, on its capacitor to the trip of the next inverter. The ramps of the three corners come out alike (the settle ramp takes 1.46 to 1.75 ns), so the delays are sized at slow, where the keepers, the counter's ripple and the latches are slowest, and the dead time is longest there too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay
+     - Capacitor
+     - Rule at slow
+     - At slow
+   * - settle
+     - 2.7 um square
+     - sample at least 1.3 times the slowest phase-buffer resolution after the freeze
+     - 2.78 ns against 1.91 ns (1.46 times)
+   * - sample window
+     - 1.85 um square
+     - strobe after a count edge as late as that resolution and 1.3 times the full eight-stage ripple
+     - 4.42 ns against 1.91 + 1.81 ns (1.39 times the ripple)
+   * - hold
+     - 1.2 um square
+     - valid stable at least 1 ns after strobe at every corner
+     - 2.03 ns (1.26 ns at fast)
+
+The slowest resolution is taken over the edge bench's swept stops at least 8 ps from the code step. Closer stops resolve as slowly as the keepers' time constant allows (about 0.36 ns at slow, 0.17 ns at typical), and the latches stay transparent until strobe, so a late transition is still captured unless it reaches strobe. From the fitted time constant that takes a stop within about 0.01 ps of a p0 crossing, one conversion in 10^5 at slow. The full ripple is that of the 127 to 128 carry (carry bench).
+
+The reset pulse ends only after the chain has unwound, 0.3 to 0.6 ns after both latches have crossed vdd/2, so it is wide enough to clear them at every corner. The dead time is counted from the stop pin to the end of that pulse, because until then the start latch is held in reset and a hit edge cannot start a conversion.
+
+The start latch's forward PMOS (0.6 um) flips started inside the hit window at slow, 483 ps after the hit edge in a window of 0.89 ns, and the feedback PMOS of both latches are 0.2 um long so that the reset clears them within the dead time (see the notes on the start latch and the dead time).
+
 Timing
 ------
 
-Measured at typical on the schematic by ``signoff sim signoff/kengro.toml edge --corner tt`` (bias, core, counter and sequencer, start from a hit edge, stop 2.5 ns later):
+From the edge bench (bias, core, counter and sequencer, start from a hit edge, stop 6 ns later for the first run, then stops swept in 2 ps steps across the first p0 edge) and the carry bench (stop fired 5 ps after the 128th rise of tap0). Runs: ``signoff sim signoff/kengro.toml edge --corner C`` and ``signoff sim signoff/kengro.toml carry --corner C`` for C in tt, slow and fast, schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
+     - tt
+     - slow
+     - fast
    * - hit edge to run rising (start_ps)
-     - 304 ps
+     - 334 ps
+     - 574 ps
+     - 240 ps
    * - stop pin to run falling (freeze_ps)
-     - 218 ps
+     - 228 ps
+     - 358 ps
+     - 168 ps
    * - stop pin to sample rising (sample_ns)
-     - 1.75 ns
+     - 2.30 ns
+     - 3.14 ns
+     - 1.87 ns
    * - stop pin to strobe rising (strobe_ns)
-     - 3.83 ns
+     - 3.69 ns
+     - 4.78 ns
+     - 3.18 ns
+   * - slowest resolution, stops 8 ps or more from the step (resolve_ns)
+     - 0.86 ns
+     - 1.91 ns
+     - 0.50 ns
+   * - slowest resolution of the sweep (resolve_near_ns)
+     - 1.38 ns
+     - 2.93 ns
+     - 0.84 ns
+   * - freeze to sample over the resolution (sample_margin_pct)
+     - 141 %
+     - 46 %
+     - 240 %
    * - strobe rising to valid falling, worst of 17 runs (strobe_hold_ns)
-     - 2.40 ns
-   * - stop pin to the stop latch clearing, ready for the next start (dead_ns)
-     - 6.29 ns
+     - 1.48 ns
+     - 2.03 ns
+     - 1.26 ns
+   * - reset pulse, and done rising to both latches cleared (reset_ns, clear_ns)
+     - 1.01, 0.85 ns
+     - 1.56, 1.24 ns
+     - 0.73, 0.65 ns
+   * - stop pin to the end of the reset (dead_ns)
+     - 5.56 ns
+     - 7.46 ns
+     - 4.70 ns
+   * - 128th tap0 rise to the count settled (carry ripple_ns)
+     - 1.05 ns
+     - 1.81 ns
+     - 0.66 ns
+   * - 128th tap0 rise to strobe over the ripple (carry strobe_margin_pct)
+     - 256 %
+     - 167 %
+     - 391 %
 
-The hold row is the output hold time that the logic's capture register can rely on, and the project holds it to at least 1.0 ns. The counter's worst carry takes 1.20 ns at typical (counter bench), well inside the 3.83 ns to strobe. Only the typical corner has been run.
+The logic's capture register can rely on the hold row, and the project holds it to at least 1.0 ns. The usable interval in a 256 ns laser frame is 256 ns less the longest dead time, 7.46 ns at slow. The crossings outside CI (slow at 85 C, fast at 1.08 V, opposite passives) have not been run for the sequencer.

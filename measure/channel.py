@@ -4,13 +4,14 @@ import numpy as np
 
 from measure.codes import channel_code, endpoint_error, fine_code, least_squares_error, pair_lsb
 
-LINE = re.compile(r"^kengro (result|strobe|empty|calibrated) (.*)$")
+LINE = re.compile(r"^kengro (result|strobe|empty|step|calibrated) (.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
 FIELDS = {
     "result": {"time_ns", "code", "bubble", "overflow"},
     "strobe": {"time_ns", "valid", "ovf", "count", "q"},
     "empty": {"time_ns"},
-    "calibrated": {"time_ns", "cal_code", "timeout"},
+    "step": {"time_ns", "dac_code", "reading", "strobed", "kept"},
+    "calibrated": {"time_ns", "dac_code", "cal_code", "timeout"},
 }
 PAIR_SPACING_NS = 32.0
 PAIR_TOLERANCE_NS = 0.05
@@ -29,6 +30,21 @@ def parse_log(text):
             raise ValueError(f"garbled logic line: {line!r}")
         events.append((kind, fields))
     return events
+
+
+def search(events):
+    """Search steps in order and the end of calibration, with their numbers read."""
+    steps = [{"time_ns": float(f["time_ns"]), "dac_code": int(f["dac_code"]), "reading": int(f["reading"]),
+              "strobed": f["strobed"] == "1", "kept": f["kept"] == "1"}
+             for kind, f in events if kind == "step"]
+    done = [f for kind, f in events if kind == "calibrated"]
+    if len(done) != 1:
+        raise ValueError(f"expected one calibration, found {len(done)}")
+    done = {"time_ns": float(done[0]["time_ns"]), "dac_code": int(done[0]["dac_code"]),
+            "timeout": done[0]["timeout"] == "1"}
+    if any(step["time_ns"] > done["time_ns"] for step in steps):
+        raise ValueError("a search step follows the end of calibration")
+    return steps, done
 
 
 def conversions(events, photons_ns, stops_ns):

@@ -4,7 +4,10 @@ from measure.codes import channel_code, fine_code
 
 STEP = re.compile(r"^edge step (.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
-FIELDS = {"offset_ps", "q", "count", "ovf", "valid", "hold_ns"}
+# stops this close to the code step resolve as slowly as the keeper's time
+# constant allows, so they stand outside the sizing of the sample delay
+NEAR_STEP_PS = 8.0
+FIELDS = {"offset_ps", "q", "count", "ovf", "valid", "hold_ns", "resolve_ns", "settle_ns"}
 
 
 def level(voltage, vdd):
@@ -36,6 +39,8 @@ def parse_steps(text, vdd):
             "ovf": level(float(fields["ovf"]), vdd),
             "valid": level(float(fields["valid"]), vdd),
             "hold_ns": float(fields["hold_ns"]),
+            "resolve_ns": float(fields["resolve_ns"]),
+            "settle_ns": float(fields["settle_ns"]),
         })
     return steps
 
@@ -58,10 +63,26 @@ def sweep_figures(steps, expected_steps):
     if len(decided) < 2:
         raise ValueError("fewer than two decided codes in the sweep")
     jumps = [b - a for a, b in zip(decided, decided[1:])]
+    known = [index for index, code in enumerate(codes) if code is not None]
+    changes = [(a, b) for a, b in zip(known, known[1:]) if codes[a] != codes[b]]
+    if not changes:
+        raise ValueError("the sweep holds no code step")
+    boundary = 0.5 * (steps[changes[0][0]]["offset_ps"] + steps[changes[0][1]]["offset_ps"])
+    outside = [step for step in steps if abs(step["offset_ps"] - boundary) >= NEAR_STEP_PS]
+    if not outside:
+        raise ValueError("no swept stop lies outside the near-step band")
+    resolve = max(step["resolve_ns"] for step in outside)
+    settle = min(step["settle_ns"] for step in steps)
+    if resolve <= 0 or settle <= 0:
+        raise ValueError(f"keeper resolution {resolve} ns and settle delay {settle} ns must be positive")
     return {
         "code_step_max": max(abs(jump) for jump in jumps),
         "monotonic": int(undecided == 0 and all(jump >= 0 for jump in jumps)),
         "undecided": undecided,
         "strobe_hold_ns": min(step["hold_ns"] for step in steps),
+        "resolve_ns": resolve,
+        "resolve_near_ns": max(step["resolve_ns"] for step in steps),
+        "settle_ns": settle,
+        "sample_margin_pct": 100.0 * (settle / resolve - 1.0),
         "codes": codes,
     }

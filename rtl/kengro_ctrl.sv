@@ -1,6 +1,12 @@
 `timescale 1ns / 1ps
 
-module kengro_ctrl (
+module kengro_ctrl #(
+    // T = 640 (1 + s/2) - L, s the largest frequency step between adjacent codes
+    // and L the reading lost to the start and stop latencies of a calibration run.
+    // s = 1.8 % (the tuning-range bound), L = 3.94 at tt (channel bench, code 32),
+    // slow and fast not measured yet: T = 645.8 - 3.9, rounded down.
+    parameter int unsigned Threshold = 641
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
@@ -14,6 +20,7 @@ module kengro_ctrl (
     output logic        cal_start,
     output logic        cal_stop,
     output logic        clear,
+    output logic [5:0]  dac_code,
     output logic [10:0] code,
     output logic        code_ready,
     output logic        code_bubble,
@@ -25,12 +32,12 @@ module kengro_ctrl (
 );
 
     localparam int CalPeriods = 4;
-    localparam int ReadLimit = 7;
 
     typedef enum logic [2:0] {
         Idle,
         CalClear,
-        CalSettle,
+        CalTrial,
+        CalBias,
         CalCount,
         CalRead,
         Ungate,
@@ -38,7 +45,10 @@ module kengro_ctrl (
     } state_t;
 
     // capture on strobe
-    logic [17:0] captured;
+    // The last calibration run's toggle reaches the reference domain after the
+    // search has ended, so the capture records cal_mode, which is steady around
+    // every calibration strobe, and a capture taken in calibration gives no result.
+    logic [18:0] captured;
     logic        capture_toggle;
 
     always_ff @(posedge strobe or negedge rst_n) begin
@@ -46,7 +56,7 @@ module kengro_ctrl (
             captured       <= '0;
             capture_toggle <= 1'b0;
         end else begin
-            captured       <= {valid, ovf, count, q};
+            captured       <= {cal_mode, valid, ovf, count, q};
             capture_toggle <= ~capture_toggle;
         end
     end
@@ -71,26 +81,40 @@ module kengro_ctrl (
         .bubble (bubble)
     );
 
+    wire        captured_cal   = captured[18];
     wire        captured_valid = captured[17];
     wire        captured_ovf   = captured[16];
     wire [10:0] captured_code  = captured_ovf ? 11'h7ff : {captured[15:8], fine};
 
-    // sequencing
+    // search step result
+    // The step reads the capture one period after cal_stop without the
+    // synchroniser: the strobe of a calibration run follows cal_stop by at most
+    // the dead time (8 ns), so the capture is stable when the clock samples it.
+    logic       toggle_at_start;
+    wire        step_strobed = capture_toggle != toggle_at_start;
+    wire        step_fits    = step_strobed && captured_valid && !captured_ovf
+                               && captured_code <= 11'(Threshold);
+
+    // sequencing and search
     state_t     state;
     logic [2:0] periods;
+    logic [5:0] trial;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= Idle;
-            periods     <= '0;
-            arm         <= 1'b0;
-            cal_mode    <= 1'b0;
-            cal_start   <= 1'b0;
-            cal_stop    <= 1'b0;
-            clear       <= 1'b0;
-            cal_code    <= '0;
-            cal_done    <= 1'b0;
-            cal_timeout <= 1'b0;
+            state           <= Idle;
+            periods         <= '0;
+            trial           <= '0;
+            toggle_at_start <= 1'b0;
+            arm             <= 1'b0;
+            cal_mode        <= 1'b0;
+            cal_start       <= 1'b0;
+            cal_stop        <= 1'b0;
+            clear           <= 1'b0;
+            dac_code        <= '0;
+            cal_code        <= '0;
+            cal_done        <= 1'b0;
+            cal_timeout     <= 1'b0;
         end else begin
             cal_start <= 1'b0;
             cal_stop  <= 1'b0;
@@ -112,35 +136,48 @@ module kengro_ctrl (
                     end
 
                     CalClear: begin
-                        clear <= 1'b1;
-                        state <= CalSettle;
+                        clear    <= 1'b1;
+                        dac_code <= '0;
+                        trial    <= 6'b100000;
+                        state    <= CalTrial;
                     end
 
-                    CalSettle: begin
-                        cal_start <= 1'b1;
-                        periods   <= '0;
-                        state     <= CalCount;
+                    CalTrial: begin
+                        dac_code <= dac_code | trial;
+                        state    <= CalBias;
+                    end
+
+                    // one period for the bias, then cal_start on the next edge
+                    CalBias: begin
+                        cal_start       <= 1'b1;
+                        toggle_at_start <= capture_toggle;
+                        periods         <= '0;
+                        state           <= CalCount;
                     end
 
                     CalCount: begin
                         periods <= periods + 3'd1;
                         if (periods == 3'(CalPeriods - 1)) begin
                             cal_stop <= 1'b1;
-                            periods  <= '0;
                             state    <= CalRead;
                         end
                     end
 
+                    // keep the trial bit only for a reading of at most the threshold
                     CalRead: begin
-                        periods <= periods + 3'd1;
-                        if (new_capture && captured_valid) begin
-                            cal_code <= captured_code;
+                        cal_code <= captured_code;
+                        if (!step_strobed)
+                            cal_timeout <= 1'b1;
+                        if (!step_fits)
+                            dac_code <= (dac_code & ~trial) | (trial >> 1);
+                        else
+                            dac_code <= dac_code | (trial >> 1);
+                        trial <= trial >> 1;
+                        if (trial[0]) begin
                             cal_mode <= 1'b0;
                             state    <= Ungate;
-                        end else if (periods == 3'(ReadLimit)) begin
-                            cal_timeout <= 1'b1;
-                            cal_mode    <= 1'b0;
-                            state       <= Ungate;
+                        end else begin
+                            state <= CalBias;
                         end
                     end
 
@@ -169,7 +206,7 @@ module kengro_ctrl (
         end else begin
             code_ready  <= 1'b0;
             empty_frame <= 1'b0;
-            if (new_capture && state == Convert) begin
+            if (new_capture && state == Convert && !captured_cal) begin
                 if (captured_valid) begin
                     code          <= captured_code;
                     code_bubble   <= bubble;

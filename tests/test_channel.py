@@ -6,7 +6,7 @@ from measure.channel import conversions, figures, parse_log
 LOG = """\
 some ngspice line
 kengro strobe time_ns=139.100 valid=1 ovf=0 count=80 q=10000001
-kengro calibrated time_ns=195.000 cal_code=640 timeout=0
+kengro calibrated time_ns=195.000 dac_code=32 cal_code=640 timeout=0
 kengro strobe time_ns=504.000 valid=1 ovf=0 count=240 q=10000111
 kengro result time_ns=555.000 code=1922 bubble=0 overflow=0
 kengro strobe time_ns=700.000 valid=1 ovf=0 count=4 q=00011110
