@@ -9,7 +9,7 @@ kengro channel: the calibration search, then a power frame and a set of interval
 
 * laser stops every 256 ns from tlaser on, its phase against the reference drawn in the control section
 * the search runs from about 25 to 805 ns, so the first three stops fall inside it,
-* the third a few ns after a cal_stop while its post-stop sequence runs
+* the third about 7 ns after a cal_stop
 .param tlaser=140n
 .param tframe=256n
 

@@ -5,7 +5,7 @@ xmcalp calb cal_mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=
 xmcaln calb cal_mode vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * hit edge window
-xmh1p hitd1 hit vdd vdd sg13_lv_pmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l sets a window of about 0.6 ns, 0.9 ns at slow
+xmh1p hitd1 hit vdd vdd sg13_lv_pmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l sets a window of 0.7 ns, 0.9 ns at slow
 xmh1n hitd1 hit vss vss sg13_lv_nmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmh2p hitd2 hitd1 vdd vdd sg13_lv_pmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmh2n hitd2 hitd1 vss vss sg13_lv_nmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -143,4 +143,4 @@ The channel bench runs the search with laser stops every 256 ns, three of them i
      - kept
      - 0.99604 ns
 
-The search ends on code 33 with cal_done 795.0 ns after enable, and L = 3.94 from code 32. The channel's conversions after the search are in the project's README. The Icarus reset test (``make reset-test``) reads no unknown output during or after reset, and its planted fault, which leaves cal_code out of the reset, reads 22.
+The search ends on code 33 with cal_done 795.0 ns after enable, and L = 3.94 from code 32. On that code the channel then converts its eleven intervals with a code error of 1.16 LSB and an LSB of 124.5 ps from the pair 32 ns apart, and draws 318 uW over the power frame. The Icarus reset test (``make reset-test``) reads no unknown output during or after reset, and its planted fault, which leaves cal_code out of the reset, reads 22.

@@ -74,7 +74,23 @@ The slowest resolution is taken over the edge bench's swept stops at least 8 ps 
 
 The reset pulse ends only after the chain has unwound, 0.3 to 0.6 ns after both latches have crossed vdd/2, so it is wide enough to clear them at every corner. The dead time is counted from the stop pin to the end of that pulse, because until then the start latch is held in reset and a hit edge cannot start a conversion.
 
-The start latch's forward PMOS (0.6 um) flips started inside the hit window at slow, 483 ps after the hit edge in a window of 0.89 ns, and the feedback PMOS of both latches are 0.2 um long so that the reset clears them within the dead time (see the notes on the start latch and the dead time).
+The start latch's forward PMOS (0.6 um) lifts started inside the hit window at every corner, and the feedback PMOS of both latches are 0.2 um long so that the reset clears them within the dead time (see the notes on the start latch and the dead time). A scratch transient of the modes bench's first photon gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hit window
+     - started at vdd/2 before the window closes
+   * - tt
+     - 0.71 ns
+     - 400 ps
+   * - slow
+     - 0.88 ns
+     - 340 ps
+   * - fast
+     - 0.66 ns
+     - 437 ps
 
 Timing
 ------
@@ -135,6 +151,6 @@ From the edge bench (bias, core, counter and sequencer, start from a hit edge, s
    * - 128th tap0 rise to strobe over the ripple (carry strobe_margin_pct)
      - 256 %
      - 167 %
-     - 391 %
+     - 390 %
 
 The logic's capture register can rely on the hold row, and the project holds it to at least 1.0 ns. The usable interval in a 256 ns laser frame is 256 ns less the longest dead time, 7.46 ns at slow. The crossings outside CI (slow at 85 C, fast at 1.08 V, opposite passives) have not been run for the sequencer.
