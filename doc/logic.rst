@@ -39,7 +39,7 @@ On enable the logic gates the SPAD, raises cal_mode and issues clear, then searc
 
 The search ends 39 reference periods after the first edge, so cal_done follows enable by 780 to 800 ns. Laser stops keep arriving through the search, and the sequencer ignores them while cal_mode is high.
 
-The threshold is the module parameter ``Threshold``, T = 640 (1 + s/2) − L, where s is the largest frequency step between adjacent codes and L the reading lost to the start and stop latencies of a calibration run. With s = 1.8 % (the bound of the tuning range) and L = 3.94 at typical, T = 641. L at slow and fast, and s of the redesigned ring, are not measured yet, and T follows them.
+The threshold is the module parameter ``Threshold``, T = 640 (1 + s/2) − L, where s is the largest frequency step between adjacent codes and L the reading lost to the start and stop latencies of a calibration run. With s = 1.8 % (the bound of the tuning range) T = 641, the same whether L is that of typical (3.94) or fast (4.57). At slow no code of the present ring comes near 1 GHz, so its L (0.97, at 1.32 ns a period) does not apply. T is set again from the three L and the measured s of the redesigned ring.
 
 A step decides on the capture register one period after cal_stop, without the synchroniser. This is a timing exception: the strobe of a calibration run follows cal_stop by at most the dead time (below 8 ns), so the capture is stable 12 ns before the reference edge that reads it. The step also compares the capture toggle with its value at cal_start to see that a strobe came. The last step's toggle still reaches the synchroniser after the search has ended, and the recorded cal_mode keeps it from being taken as a conversion.
 
@@ -143,4 +143,35 @@ The channel bench runs the search with laser stops every 256 ns, three of them i
      - kept
      - 0.99604 ns
 
-The search ends on code 33 with cal_done 795.0 ns after enable, and L = 3.94 from code 32. On that code the channel then converts its eleven intervals with a code error of 1.16 LSB and an LSB of 124.5 ps from the pair 32 ns apart, and draws 318 uW over the power frame. The Icarus reset test (``make reset-test``) reads no unknown output during or after reset, and its planted fault, which leaves cal_code out of the reset, reads 22.
+The search ends on code 33 with cal_done 795.0 ns after enable, and L = 3.94 from code 32. On that code the channel then converts its eleven intervals with a code error of 1.16 LSB and an LSB of 124.5 ps from the pair 32 ns apart, and draws 318 uW over the power frame.
+
+The same bench at the other corners (``--corner slow``, ``--corner fast``) shows the search and every conversion working with the present ring, whose range does not reach 1 ns there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Final code
+     - Readings of the six steps
+     - L
+     - cal_done
+     - LSB
+     - Code error
+   * - slow
+     - 63
+     - 450 to 485, every bit kept
+     - 0.97 (code 63, 1.317 ns)
+     - 795.0 ns
+     - 164.1 ps
+     - 0.60 LSB
+   * - fast
+     - 0
+     - 813 to 662, every bit cleared
+     - 4.57 (code 1, 0.960 ns)
+     - 795.0 ns
+     - 121.2 ps
+     - 1.14 LSB
+
+All eleven photons after calibration are converted at both corners. The LSB misses its row at both, because the ring's period is 1.32 ns at code 63 at slow and 0.97 ns at code 0 at fast.
+
+The Icarus reset test (``make reset-test``) reads no unknown output during or after reset, and its planted fault, which leaves cal_code out of the reset, reads 22.

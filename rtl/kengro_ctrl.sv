@@ -3,8 +3,9 @@
 module kengro_ctrl #(
     // T = 640 (1 + s/2) - L, s the largest frequency step between adjacent codes
     // and L the reading lost to the start and stop latencies of a calibration run.
-    // s = 1.8 % (the tuning-range bound), L = 3.94 at tt (channel bench, code 32),
-    // slow and fast not measured yet: T = 645.8 - 3.9, rounded down.
+    // s = 1.8 % (the tuning-range bound). L from the channel bench: 3.94 at tt
+    // (code 32), 4.57 at fast (code 1), 0.97 at slow (code 63 at 1.32 ns, as no
+    // code reaches 1 GHz there). T = 645.8 - 4.6 rounded down, as with the tt L.
     parameter int unsigned Threshold = 641
 ) (
     input  logic        clk,

@@ -11,4 +11,4 @@ A search step reads the capture register directly one reference period after cal
 
 Fix
 ---
-The capture register also records cal_mode, which is high and steady around every calibration strobe because cal_mode falls one period after the last cal_stop. A capture taken with cal_mode high gives neither a result nor an empty frame. A scratch Icarus testbench of the search (reading of 640 at 1 ns per period less 4 LSB) reported the stray result before the change and none after it.
+The capture register also records cal_mode, which is high and steady around every calibration strobe because cal_mode falls one period after the last cal_stop. A capture taken with cal_mode high gives neither a result nor an empty frame. A scratch Icarus testbench of the search, with the ring's period modelled as falling linearly with the code, reported the stray result before the change and none after it, and the channel run at typical then gave one result for each of its eleven photons.

@@ -11,4 +11,4 @@ A scratch transient of the modes bench at slow (1.08 V, 0 C) showed the set stac
 
 Fix
 ---
-The forward PMOS is 0.6 um at minimum length, which still loses clearly to the 1 um reset devices, and the three window inverters have l = 0.8 um, which widens the window to 0.89 ns at slow. started now crosses vdd/2 483 ps after the hit edge, 403 ps before the window closes. With the feedback PMOS shortened to 0.2 um for the dead time (see the note on the dead time) the margin is 340 ps. Either change alone left 139 ps (window only) or none. The modes bench now reads false_starts, lost_conversions and cal_stop_errors 0 at slow.
+The forward PMOS is 0.6 um at minimum length, which still loses clearly to the 1 um reset devices, and the three window inverters have l = 0.8 um, which widens the window to 0.89 ns at slow. started now crosses vdd/2 483 ps after the hit edge, 403 ps before the window closes. With the feedback PMOS shortened to 0.2 um for the dead time (see the note on the dead time) the margin is 340 ps. Either change alone left 139 ps (window only) or none. The modes bench now reads false_starts, lost_conversions and cal_stop_errors 0 at slow, and the channel bench at slow converts all eleven photons after calibration (``signoff sim signoff/kengro.toml channel --corner slow``).
