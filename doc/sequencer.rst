@@ -48,7 +48,7 @@ Ports
 Delays
 ------
 
-Each delay is a ramp of 5 uA, the current of the vseq diode into a foot device of the same size, on its capacitor to the trip of the next inverter. The ramps of the three corners come out alike (the settle ramp takes 1.46 to 1.75 ns), so the delays are sized at slow, where the keepers, the counter's ripple and the latches are slowest, and the dead time is longest there too.
+Each delay is a ramp of 5 uA, the current of the vseq diode into a foot device of the same size, on its capacitor to the trip of the next inverter. The ramps of the three corners come out alike (the settle ramp takes 1.8 ns at fast and 2.2 ns at slow in a scratch transient of the edge bench), so the delays are sized at slow, where the keepers, the counter's ripple and the latches are slowest, and the dead time is longest there too, not at fast.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ Each delay is a ramp of 5 uA, the current of the vseq diode into a foot device o
 
 The slowest resolution is taken over the edge bench's swept stops at least 8 ps from the code step. Closer stops resolve as slowly as the keepers' time constant allows (about 0.36 ns at slow, 0.17 ns at typical), and the latches stay transparent until strobe, so a late transition is still captured unless it reaches strobe. From the fitted time constant that takes a stop within about 0.01 ps of a p0 crossing, one conversion in 10^5 at slow. The full ripple is that of the 127 to 128 carry (carry bench).
 
-The reset pulse ends only after the chain has unwound, 0.3 to 0.6 ns after both latches have crossed vdd/2, so it is wide enough to clear them at every corner. The dead time is counted from the stop pin to the end of that pulse, because until then the start latch is held in reset and a hit edge cannot start a conversion.
+The reset pulse ends only after the chain has unwound, 0.08 to 0.32 ns after both latch outputs have crossed vdd/2. In a scratch transient of the edge bench's first run, stopped and started are at ground and startb and stoppedb above 80% of vdd when the reset ends, at every corner, so it is wide enough to clear both latches. The dead time is counted from the stop pin to the end of that pulse, because until then the start latch is held in reset and a hit edge cannot start a conversion.
 
 The start latch's forward PMOS (0.6 um) lifts started inside the hit window at every corner, and the feedback PMOS of both latches are 0.2 um long so that the reset clears them within the dead time (see the notes on the start latch and the dead time). A scratch transient of the modes bench's first photon gives:
 
