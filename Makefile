@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/channel_logic.sv
 
-.PHONY: all setup rtl channel reset-test test pytest signoff clean
+.PHONY: all setup rtl channel reset-test test pytest signoff crossings clean
 
 all: rtl
 
@@ -34,6 +34,20 @@ signoff: rtl
 	done
 
 test: pytest signoff
+
+# each block's shortest bench at the crossings the locked corners leave out,
+# one bench and corner a run; the figures are recorded in the crossings page
+CROSS_BENCHES := rearm bias noise counter modes
+crossings: setup rtl
+	mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do \
+		case $$bench in rearm) at="--at vex=3.0"; slow="";; counter) at=""; slow="--at fclk=1.3e9";; *) at=""; slow="";; esac; \
+		signoff sim signoff/kengro.toml $$bench --corner slow --at temp=85 $$at $$slow --out build/crossings/$$bench.slow_hot > build/crossings/$$bench.slow_hot.log 2>&1; \
+		signoff sim signoff/kengro.toml $$bench --corner fast --at vdd=1.08 $$at --out build/crossings/$$bench.fast_low > build/crossings/$$bench.fast_low.log 2>&1; \
+		signoff sim signoff/crossings/kengro.toml $$bench --corner fast_wcs $$at --out build/crossings/$$bench.fast_wcs > build/crossings/$$bench.fast_wcs.log 2>&1; \
+		signoff sim signoff/crossings/kengro.toml $$bench --corner slow_bcs $$at $$slow --out build/crossings/$$bench.slow_bcs > build/crossings/$$bench.slow_bcs.log 2>&1; \
+		tail -n 3 build/crossings/$$bench.*.log; \
+	done
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 xref iref iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=64 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long thin-oxide units, moderately inverted, match to about 2%
 
 * base and binary weights, sunk from a long pmos diode
-xbase db iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=48 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 48 units, so code 63 carries 2.31 times code 0
+xbase db iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=47 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 47 units, so code 63 carries 2.34 times code 0
 xw0 d0 iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xw1 d1 iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xw2 d2 iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -13,7 +13,7 @@ xw4 d4 iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=16 ad=0.17p as=0.17p pd=1.6
 xw5 d5 iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=32 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * steering switches, about 0.075u a unit for an equal drop
-xsb vpl vdd db vss sg13_lv_nmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u $ always on, matches the switch drop
+xsb vpl vdd db vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ always on, matches the switch drop
 xs0 vpl code0 d0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xs1 vpl code1 d1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xs2 vpl code2 d2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -32,11 +32,11 @@ xdd dump dump vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u p
 
 * dac current into long mirrors, whose copies do not follow the drain voltage
 xpl vpl vpl vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpn vbn vpl vdd vdd sg13_lv_pmos w=1.37u l=0.5u ng=1 ad=0.466p as=0.466p pd=3.42u ps=3.42u $ 0.685 idac
+xpn vbn vpl vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 0.75 idac
 xpm vnl vpl vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ a quarter of idac
 xnl vnl vnl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnp vbp vnl vss vss sg13_lv_nmos w=2.06u l=0.5u ng=1 ad=0.7p as=0.7p pd=4.8u ps=4.8u $ 0.515 idac
-xnv vcp vnl vss vss sg13_lv_nmos w=1.03u l=0.5u ng=1 ad=0.35p as=0.35p pd=2.74u ps=2.74u $ half the reference current
+xnp vbp vnl vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 0.56 idac
+xnv vcp vnl vss vss sg13_lv_nmos w=1.12u l=0.5u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u $ half the reference current
 
 * ring bias at the tails' length
 * The pmos reference runs at about the drain voltage of a tail in a transition,

@@ -97,3 +97,68 @@ The plan was read against the specification before design work, by working concr
      - serious
      - A hit edge sets the start only while the channel is not stopped.
      - modes bench: false_starts.
+   * - 12
+     - The first cut's tails carried 7.2 times the DAC current and never limited the slew, so codes 0 to 63 spanned 0.90 to 1.19 ns at typical, 0.67 to 0.95 ns at fast and about 1.55 to 1.9 ns at slow, and no code gave 1 ns at slow or fast.
+     - fatal
+     - Inputs strong against the tail at 1.08 V and ss, short tails and run switches, keepers at minimum width, a DAC of 47 base units and 63 in weights, and vbn and vbp copied by long mirrors from references at the tails' length (notes ring-tuning-start, bias-narrow-width, bias-pmos-drain-voltage).
+     - tuning bench: tuning_code63, tuning_code0, tuning_step, tuning_monotonic, ring_floor at every corner and crossing, ring_floor_typical, tuning_step_mismatch over 5 samples.
+   * - 13
+     - The sequencer's delays, starved from vbn, would shorten at slow, where the search raises vbn furthest and the keepers and the counter's ripple are slowest.
+     - serious
+     - The three delays run from vseq, a fixed mirror of iref outside the DAC, and are sized at slow with 30% margin.
+     - edge bench (sample_margin, strobe_hold, dead_time) and carry bench at every corner.
+   * - 14
+     - A counter that misses counts at a fast trial reads low, and the search keeps a bit that makes the LSB far too small.
+     - serious
+     - Counter stages 1 and 2 resized; the counter counts at 3.0 GHz at tt and fast, above 1.2 times the code-63 frequency at fast, and at 1.3 GHz at slow.
+     - counter bench: fast_count at tt and fast, fast_count_slow at slow.
+   * - 15
+     - A threshold built on a two-stop LSB leaves the LSB up to 3.3% off at a corner, because it knows the calibration reading's loss L only to about 4 codes.
+     - serious
+     - L is measured in the channel bench from the tap0 period across the calibration window, and the search threshold T = 640 (1 + s/2) - L is a parameter of the logic with the three L beside it.
+     - channel bench: cal_reading, loss_lsb and the searched code at every corner; lsb at every corner.
+   * - 16
+     - Model and transistors whose searches end one code apart differ by a whole step, up to 2.5% near code 0 at fast.
+     - serious
+     - Steps of at most 1.8% over the codes at every crossing; the model and its agreement bench follow.
+     - tuning_step rows; the agreement bench is not built yet.
+   * - 17
+     - At slow every stop after calibration strobed with valid low, so photons were lost.
+     - serious
+     - The start latch's forward PMOS could not lift started inside the hit window at 1.08 V and 0 C; it is wider and the window longer (note sequencer-start-latch-slow).
+     - channel and modes benches convert every photon at every corner.
+   * - 18
+     - The dnl and noise benches had no figure at slow, because their windows ended before the slowest ring's rises.
+     - minor
+     - Every window fits the slowest ring of its corner: the dnl trial runs 15 ns, the noise record 10 ns, the tuning record 14 ns.
+     - fine_dnl and precision at slow.
+   * - 19
+     - Bias settling is slowest at code 0, where the diodes carry least current.
+     - minor
+     - The bias bench steps 32 to 0, 0 to 32 and 32 to 16 at every corner.
+     - bias bench: bias_settling at every corner (open, see pending).
+   * - 20
+     - A fixed-current ramp to a trip near vdd/2 runs longest at fast, so the dead time could pass 8 ns there.
+     - minor
+     - The dead time is printed at every corner; in this design it is longest at slow, not at fast (note sequencer-dead-time).
+     - edge bench: dead_time at every corner.
+   * - 21
+     - n1, a thin-oxide gate, reached 1.33 V at fast at the end of a recharge.
+     - minor
+     - The first inverter's NMOS is replaced by a fixed 2 uA sink (note frontend-n1-above-vdd).
+     - rearm bench: thin_gate_n1 at every corner.
+   * - 22
+     - Five samples at typical gave a fine DNL of 0.10 to 0.16 LSB with adjacent codes alternating in sign, which points at the true and complement halves.
+     - minor
+     - None needed against the 0.4 LSB row; the halves are drawn alike in the layout.
+     - fine_dnl, 5 samples a corner.
+   * - 24
+     - The first period after run rises was about 5% long and bent the short intervals by almost 1 LSB against the end-point line.
+     - serious
+     - The pending stage's tails draw gate charge from vbn and vbp when they turn on from cut-off; a replica of half a tail on each line hands most of it back (note ring-start-kick).
+     - tuning bench: start_bend_lsb at every corner and crossing; conversion at every corner.
+   * - 23
+     - Three channel runs, three agreement runs, 15 dnl samples and 12 tuning runs put CI past its 30-minute aim.
+     - minor
+     - The run time of every bench and of the whole check is recorded in the README.
+     - README runs section.
