@@ -16,19 +16,21 @@ The two halves of a stage share one PMOS tail of 12 um and one NMOS tail of
 6 um, both of two fingers at l = 0.13u, so only the half that switches draws
 the tail current. The tails are short so that the ring with its tails fully on
 (the floor, which starving can only slow down) stays below 0.40 ns at typical
-and 0.65 ns at the slowest crossing. The input pairs (PMOS 2.4 um, NMOS 1.2 um)
+and 0.65 ns at the slowest crossing. The input pairs (PMOS 2.6 um, NMOS 1.3 um)
 are strong enough to carry a tail's current at mid-swing at ss, 1.08 V and
 0 C, so the tail and not the input sets the slew and the period follows the
-starving current. A run switch of 16 um (PMOS) and 8 um (NMOS) sits between
+starving current. A run switch of 24 um (PMOS) and 12 um (NMOS) sits between
 each tail and its rail, where its node stays at the rail while the ring runs
 and adds no charge to the phase.
 
-Each stage has a cross-coupled keeper pair of 0.2 um devices on the rails, a
-sixth of the input width. The keepers hold the two halves complementary. Without
-them each half is a loop of eight inverters, which latches with p(k) equal to
-p(k+4) (note ring-common-mode-latch). While run is low the tails are cut, every
-stage holds its state on its keepers, and a stage frozen mid-transition is
-resolved by them.
+Each stage has a cross-coupled keeper pair of minimum-width (0.15 um) devices
+on the rails. The keepers hold the two halves complementary. Without them each
+half is a loop of eight inverters, which latches with p(k) equal to p(k+4)
+(note ring-common-mode-latch). While run is low the tails are cut and every
+phase also gets a stop keeper pair of 0.15 um whose own switches tie it to the
+supplies, so a stage frozen mid-transition resolves in about 0.6 ns at slow
+(note ring-freeze-resolution). Each stop keeper has its own source node,
+because a node shared by two phases would join them while the ring runs.
 
 rst, asserted while run is low, pulls p1, p2, p3 and p4 low, so the keepers set
 p0 = 1 and p1 = p2 = p3 = 0, the Johnson state just after p0 rises. When run
@@ -42,9 +44,9 @@ replica of about half a tail on each line, switched the other way, hands back
 most of it (note ring-start-kick). The tuning bench prints what is left as
 start_bend_lsb.
 
-Every phase carries one input pair of the next stage, one keeper pair, one
-latch cell and a 2.5 fF wire estimate (cparasitic). p1 to p4 also carry a reset
-drain.
+Every phase carries one input pair of the next stage, one keeper pair, one stop
+keeper pair, one latch cell and a 2.5 fF wire estimate (cparasitic). p1 to p4
+also carry a reset drain.
 
 =======  =====  ==================================================
 Port     Dir    Function
@@ -58,14 +60,14 @@ vdd      in     core supply
 vss      in     ground
 =======  =====  ==================================================
 
-The ring has 60 transistors: 16 inputs, 8 tails, 8 run switches, 16 keepers,
-the run inverter, 4 reset devices, and 6 in the bias charge return.
+The ring has 92 transistors: 16 inputs, 8 tails, 8 run switches, 16 keepers,
+32 in the stop keepers, the run inverter, 4 reset devices, and 6 in the bias
+charge return.
 
 Latch cell
 ----------
-The phase enters a six-transistor Schmitt trigger whose thresholds (0.80 V
-rising, 0.44 V falling at typical) lie on either side of the keeper trip
-point, so a phase that resolves after a freeze crosses only one threshold and
+The phase enters a six-transistor Schmitt trigger whose thresholds lie on
+either side of the keeper trip point, so a phase that resolves after a freeze crosses only one threshold and
 gives no runt. The Schmitt output (tapb, the inverted phase) leaves the cell. A
 clocked inverter drives q while sample is high and leaves q on its load while
 sample is low, so q is dynamic storage. The cell has 10 transistors.
