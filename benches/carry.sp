@@ -144,12 +144,23 @@ foreach bit q0 q1 q2 q3 q4 q5 q6 q7 ovf valid
 end
 meas tran vovf find v(ovf) at=$&tread
 meas tran vvalid find v(valid) at=$&tread
+meas tran vq0 find v(q0) at=$&tread
+meas tran vtap find v(tap0) at=$&tread
+
+* rises of tap0 up to the read
+* The ring runs on for about half a period after the stop at slow, and a stage
+* frozen mid-transition can complete p0, so the count is held to the edges that
+* tap0 made rather than to 128, and p0 must end where tap0 ends. A second rise
+* after the 128th would read here as one and show as a count error.
+let tlast = -1
+meas tran tlast when v(tap0)=$&half rise=last to=$&tread
+let rises = 128 + (tlast gt (tedge + 1p))
 
 let stop_ps = (tpin - tedge) * 1e12
 let ripple_ns = (settled - tedge) * 1e9
 let strobe_ns = (tstrobe - tedge) * 1e9
 let strobe_margin_pct = (strobe_ns / ripple_ns - 1) * 100
-let count_errors = (abs(count - 128) gt 0.5) + undecided + (vovf gt half) + (vvalid lt half)
-print stop_ps ripple_ns strobe_ns strobe_margin_pct count count_errors
+let count_errors = (abs(count - rises) gt 0.5) + ((vq0 gt half) ne (vtap gt half)) + undecided + (vovf gt half) + (vvalid lt half)
+print stop_ps ripple_ns strobe_ns strobe_margin_pct rises count count_errors
 .endc
 .end

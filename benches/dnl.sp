@@ -1,4 +1,4 @@
-kengro fine dnl, core with the latches held open after an in-run trim of the dac code
+kengro fine dnl, ring phases in the core after an in-run trim of the dac code
 .include $ROOT/circuits/kengro_core.sp
 .csparam vddc={vdd}
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
@@ -35,12 +35,15 @@ xbias iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iq idt vdd vss kengr
 xiq iq iq vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xidt idt idt vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* reset released at 1 ns, run at 1.5 ns, latches open throughout
+* reset released at 1 ns, run at 1.5 ns, latches open throughout so the trim can
+* read the period on q0
 vrstn rstn 0 pwl(0 0 1n 0 1.06n {vdd})
 vrunn runn 0 pwl(0 {vdd} 1.5n {vdd} 1.56n 0)
 vsn samplen 0 0
 xir rstn rst vdd vss binv
-xiu runn run vdd vss binv
+* run through the sequencer's output stage
+xiup run runn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u
+xiun run runn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 xis samplen sample vdd vss binv
 
 xcore vbn vbp run rst sample q0 q1 q2 q3 q4 q5 q6 q7 tap0 vdd vss kengro_core
@@ -62,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(q0) v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
 let half = vddc/2
 
 * period at codes 0, 32 and 63
@@ -131,6 +134,6 @@ repeat 6
 end
 reset
 tran 10p 30n
-wrdata dnl_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+wrdata dnl_p.txt v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
 .endc
 .end

@@ -44,7 +44,9 @@ vrstn rstn 0 pwl(0 0 1n 0 1.06n {vdd})
 vrunn runn 0 pwl(0 {vdd} 1.5n {vdd} 1.56n 0)
 vsn samplen 0 {vdd}
 xir rstn rst vdd vss binv
-xiu runn run vdd vss binv
+* run through the sequencer's output stage
+xiup run runn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u
+xiun run runn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 xis samplen sample vdd vss binv
 
 xcore vbn vbp run rst sample q0 q1 q2 q3 q4 q5 q6 q7 tap0 vdd vss kengro_core

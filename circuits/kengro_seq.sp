@@ -13,22 +13,22 @@ xmh3p hitd3 hitd2 vdd vdd sg13_lv_pmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28
 xmh3n hitd3 hitd2 vss vss sg13_lv_nmos w=0.3u l=0.8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * start set by a hit edge while armed, out of calibration and not stopped
-xmsh1 startb hit sh1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ five high, each wide enough to beat the keeper in 0.1 ns
-xmsh2 sh1 hitd3 sh2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsh3 sh2 arm sh3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsh4 sh3 calb sh4 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsh5 sh4 stoppedb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsh1 startb hit sh1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ five high, wide because the stack sets most of the start latency
+xmsh2 sh1 hitd3 sh2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsh3 sh2 arm sh3 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsh4 sh3 calb sh4 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsh5 sh4 stoppedb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * start set by cal_start, which the logic raises only in calibration
 xmsc1 startb cal_start vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * start latch
-xmsap started startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ flips the latch inside the hit window at slow, the 1u resets still win
+xmsap started startb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ flips the latch inside the hit window at slow, the 2u resets still win
 xmsan started startb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmsbp startb started vdd vdd sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak so the set stacks win, short enough to clear startb within the dead time
 xmsbn startb started vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmsr1 started done vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsr2 started clear vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsr1 started done vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsr2 started clear vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * stop edge window
 xmt1p stopd1 stop vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -58,10 +58,18 @@ xmtr3 tr1 startb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps
 xmtr2 stopped clear vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * run is started and not stopped
-xmrp1 runp startb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the gating of four stages
-xmrp2 run stopped runp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrn1 run startb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrn2 run stopped vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrp1 runp startb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrp2 runi stopped runp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrn1 runi startb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrn2 runi stopped vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* run buffer
+* run carries about 80 um of switch and inverter gate in the ring, so the
+* gate above drove it with edges of 0.5 ns at slow and the ring ran on after a stop
+xmbp1 runn runi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=2.68u ps=5.36u
+xmbn1 runn runi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmbp2 run runn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u $ fanout near 4 on the ring's run pin
+xmbn2 run runn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 
 * valid and reset of ring and counter
 xmvp valid startb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -101,6 +109,7 @@ xmon2 sample strobe vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1
 
 * wire loads
 xcw1 run vss cparasitic c=3f
+xcw6 runi vss cparasitic c=0.5f
 xcw2 rst vss cparasitic c=3f
 xcw3 sample vss cparasitic c=2f
 xcw4 startb vss cparasitic c=0.5f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work, by working concrete cases through it: ordinary operation at typical, limits, errors and mode changes, and the budgets. A second reading of the plan added six cases on the conversion and calibration sequences (S1 to S6). Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Rows whose bench runs only at typical so far say so, and the corner runs stand in the pending list.
+The plan was read against the specification before design work, by working concrete cases through it: ordinary operation at typical, limits, errors and mode changes, and the budgets. A second reading of the plan added six cases on the conversion and calibration sequences (S1 to S6). Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Every bench named here runs at the typical, slow and fast corners unless the row says otherwise, and what is still open stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was read against the specification before design work, by working concr
      - A stop within about 23 ps of a p0 crossing latches fine code 7 while the slowly resolving keeper completes p0 and the counter counts, giving 8N+15 for 8N+7.5.
      - serious
      - The keepers are made strong while run is low, the sample pulse opens the latches 1.75 ns after the stop (typical), and the Schmitt phase buffers switch at 0.80 and 0.44 V, outside the keeper trip point of 0.58 V.
-     - edge bench: stops swept in 2 ps steps across the first p0 edge, codes monotonic with steps of at most 1 LSB (typical only).
+     - edge bench: stops swept in 2 ps steps across the first p0 edge, codes monotonic with steps of at most 1 LSB, at tt, slow and fast.
    * - 3
      - A reset state with p0 to p3 low makes the count floor((k+7)/8), so 0.3 ns reads as code 10 and the search settles 1.1% off, while a two-stop LSB hides it.
      - serious
@@ -36,12 +36,12 @@ The plan was read against the specification before design work, by working concr
      - Masks in the start clock path give false starts: gating during a conversion, a photon during the wait after ungating, or a start left set before enable.
      - serious
      - The start latch is set only by a hit edge (a window of three slow inverters) while arm is high, cal_mode low and the channel not stopped. A level change of arm or cal_mode is never an edge. The calibration start has its own set path, and clear follows the rise of cal_mode.
-     - modes bench: false_starts (typical only).
+     - modes bench: false_starts at tt, slow and fast.
    * - 6
      - An idle TSPC counter leaks its dynamic nodes and loses its reset state within a microsecond at the fast corner.
      - serious
      - Ring and counter are held in reset from the end of a conversion until the next start.
-     - counter bench: a full count after 10 us of idle (typical only).
+     - counter bench: a full count after 10 us of idle, at tt, slow and fast.
    * - 7
      - A 1.2 V arm cannot switch the thick-oxide gate switch, so the SPAD is never armed.
      - serious
@@ -51,7 +51,7 @@ The plan was read against the specification before design work, by working concr
      - A thick-oxide NMOS detector trips at 0.85 V or more at slow and cold, above the 0.98 V anode peak at 1 V excess, so hit is late or missing.
      - serious
      - Thick-oxide PMOS input with its source at vdd and a current-source load, tripping at vdd less its threshold.
-     - rearm bench: threshold_v and hit_1v (typical only).
+     - rearm bench: threshold_v (detector_threshold row) and hit_1v at tt, slow and fast.
    * - 9
      - The plan's blocks come to at least 455 transistors, which puts the channel run near its 30 minute limit.
      - serious
@@ -60,8 +60,8 @@ The plan was read against the specification before design work, by working concr
    * - 10
      - About 0.3 pF on vbn and 1 pF on vbp with 10 uA diodes leave 11% of a code step after one reference period.
      - minor
-     - The vbn diode runs at twice the DAC current and the starving devices are short. The settling meets one reference period at typical (18.7 ns to 0.1% with the largest load), but the time constant with that load is 3.6 ns, over the 3 ns of the budget.
-     - bias bench: settle_ns (typical only).
+     - The vbn diode runs at twice the DAC current and the starving devices are short. Since the DAC was rebuilt for the tuning range its long units put about 15 pF on the reference line, and a code step settles to 0.1% in 31 ns at typical and fast and 49 ns at slow, against one reference period (note bias-settling-tail). Still open.
+     - bias bench: bias_settling at tt, slow and fast (listed in the pending list).
    * - 11
      - The LSB error budget left out the two-stop reading and the one-sided search step.
      - minor
@@ -80,13 +80,13 @@ The plan was read against the specification before design work, by working concr
    * - S3
      - A stop just after the 127 to 128 carry: the ripple through eight TSPC stages settles about 2.6 ns after the freeze at slow, and a strobe at 2 ns would capture 112 or 0.
      - serious
-     - Strobe follows the stop by the settle and sample delays, 3.83 ns at typical, both starved from vbn, against a worst carry of 1.20 ns.
-     - counter bench ripple_ns against the stop-to-strobe delay of the edge bench (typical only). A run with a stop just after the 127 to 128 carry is pending.
+     - Strobe follows the stop by the settle and sample delays, both biased from vseq and sized at slow. The carry bench fires a stop about 50 ps after the 128th rise of tap0 and checks the count against the rises of tap0, with p0 ending where tap0 ends.
+     - carry bench: carry_count and carry_margin at tt, slow and fast.
    * - S4
      - No time was agreed for which q, count, ovf and valid stay stable after strobe, so a routed capture register could read the reset state.
      - serious
      - q, count, ovf and valid stay stable for at least 1.0 ns after strobe rises, which the flow will use as its input hold constraint.
-     - edge bench: strobe_hold_ns (typical only); the flow constraint is pending with the flow.
+     - edge bench: strobe_hold at tt, slow and fast; the flow constraint is pending with the flow.
    * - S5
      - With a least-squares line a whole period lost at 240 ns shows as only 0.12 LSB at that point, so the conversion row passes.
      - serious

@@ -96,6 +96,43 @@ Tuning range
 The tuning bench holds the bias and the core with its latch cells, drives the
 code pins through inverters, and reads the period of p0 from its fourth rise
 to the last before 14 ns at codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63, and
-once with the tails fully on. TUNING_TABLE
+once with the tails fully on.
+
+=========  =====  ======  ========  =========  ========  ========  ==========  ============
+Process    Temp   Supply  Code 0    Code 63    Largest   Floor     Start bend  First period
+           (C)    (V)     (ns)      (ns)       step (%)  (ns)      (LSB)       stretch (%)
+=========  =====  ======  ========  =========  ========  ========  ==========  ============
+fast       0      1.08    1.150     0.713      1.38      0.390     0.27        -3.5
+fast       0      1.32    1.081     0.613      1.64      0.267     0.37        -6.4
+fast       85     1.08    1.121     0.704      1.36      0.394     0.42        -6.4
+fast       85     1.32    1.070     0.617      1.60      0.282     0.93        -11.0
+slow       0      1.08    1.313     0.918      1.05      0.622     0.72        3.0
+slow       0      1.32    1.114     0.713      1.23      0.392     0.47        -4.4
+slow       85     1.08    1.330     0.927      1.07      0.627     0.82        -4.2
+slow       85     1.32    1.156     0.740      1.26      0.416     0.67        -5.9
+tt         0      1.08    1.242     0.811      1.24      0.493     0.52        0.6
+tt         0      1.32    1.112     0.666      1.45      0.326     0.22        -6.2
+tt         85     1.08    1.226     0.806      1.22      0.495     0.60        -4.8
+tt         85     1.32    1.122     0.678      1.45      0.343     0.48        -8.7
+tt         27     1.2     1.163     0.725      1.35      0.396     0.40        -4.4
+=========  =====  ======  ========  =========  ========  ========  ==========  ============
+
+Every step is positive at every crossing. Code 63 is at most 0.927 ns (slow,
+85 C, 1.08 V) against the 0.95 ns bound and code 0 at least 1.070 ns (fast,
+85 C, 1.32 V) against 1.05 ns, so the range clears both ends by about 2% only.
+That margin is set by physics rather than by sizing. A 1.05 to 0.95 ns window
+has to hold at every crossing while the floor moves from 0.27 to 0.63 ns, and a
+wider current range would make the largest step at code 0 grow past 1.8%. The
+largest step is 1.64% (fast, 0 C, 1.32 V), 9% inside the bound. Over 5 mismatch
+samples at typical the largest step is 1.21 to 1.44% and every sample is
+monotonic. Start bend is the largest change of the lag of a phase edge against
+the line through the later edges, from the third transition on, and the first
+period stretch is the first whole period against the mean.
+
+Runs: ``signoff sim signoff/kengro.toml tuning --corner tt,slow,fast``, which
+takes each corner's process at the four crossings of supply and temperature
+that the tuning rows name and typical on its own, and ``--corner tt --samples
+5`` for the mismatch samples. All are schematic runs with the estimated phase
+wire of 2.5 fF.
 
 Figures not given here were not run.

@@ -1,7 +1,7 @@
 Sequencer
 =========
 
-``kengro_seq`` turns the hit, stop and calibration inputs into the ring's run and reset, the latches' sample pulse, and the strobe and valid outputs. It holds two set-reset latches and a chain of three delays, each a starved inverter charging a MIM capacitor from the fixed bias vseq, so its timing does not move with the DAC code and needs no kit flip-flop or delay cell. It has 66 transistors and three MIM capacitors.
+``kengro_seq`` turns the hit, stop and calibration inputs into the ring's run and reset, the latches' sample pulse, and the strobe and valid outputs. It holds two set-reset latches and a chain of three delays, each a starved inverter charging a MIM capacitor from the fixed bias vseq, so its timing does not move with the DAC code and needs no kit flip-flop or delay cell. It has 70 transistors and three MIM capacitors.
 
 Operation
 ---------
@@ -10,7 +10,7 @@ The start latch is set by a rising edge of hit while arm is high, cal_mode low a
 
 The stop latch is set by a rising edge of the stop pin while cal_mode is low, through the same kind of window (l = 0.5 um). In calibration it is set only by cal_stop, and only while the start latch is set. The logic holds cal_stop high for a whole reference period, longer than the post-stop sequence, so without that condition the stop latch would set again after the reset.
 
-``run`` is started and not stopped. ``rst`` is the complement of started. It holds ring and counter in reset from the end of a conversion until the next start, and is released together with run, 1 ns before the first counted edge.
+``run`` is started and not stopped. The gate that forms it drives a two-inverter buffer (4/2 um, then 16/8 um), because run carries about 80 um of gate in the ring (the NMOS run switches, the run inverter and the charge-return switch). Driven by the gate alone, run took about 1 ns from hit to its midpoint at slow and fell over 0.5 ns after a stop, so the ring started late and slowly and ran on after the stop. ``rst`` is the complement of started. It holds ring and counter in reset from the end of a conversion until the next start, and is released together with run, 1 ns before the first counted edge.
 
 After the stop latch sets, three delays follow:
 
@@ -95,7 +95,7 @@ The start latch's forward PMOS (0.6 um) lifts started inside the hit window at e
 Timing
 ------
 
-From the edge bench (bias, core, counter and sequencer, start from a hit edge, stop 6 ns later for the first run, then stops swept in 2 ps steps across the first p0 edge) and the carry bench (stop fired 5 ps after the 128th rise of tap0). Runs: ``signoff sim signoff/kengro.toml edge --corner C`` and ``signoff sim signoff/kengro.toml carry --corner C`` for C in tt, slow and fast, schematic.
+From the edge bench (bias, core, counter and sequencer, start from a hit edge, stop 6 ns later for the first run, then stops swept in 2 ps steps across the first p0 edge) and the carry bench (stop pin crossing vdd/2 42 to 51 ps after the 128th rise of tap0). Runs: ``signoff sim signoff/kengro.toml edge --corner C`` and ``signoff sim signoff/kengro.toml carry --corner C`` for C in tt, slow and fast, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -105,52 +105,52 @@ From the edge bench (bias, core, counter and sequencer, start from a hit edge, s
      - slow
      - fast
    * - hit edge to run rising (start_ps)
-     - 334 ps
-     - 574 ps
-     - 240 ps
+     - 298 ps
+     - 469 ps
+     - 217 ps
    * - stop pin to run falling (freeze_ps)
-     - 228 ps
-     - 358 ps
-     - 168 ps
+     - 327 ps
+     - 514 ps
+     - 238 ps
    * - stop pin to sample rising (sample_ns)
-     - 2.30 ns
-     - 3.14 ns
-     - 1.87 ns
+     - 2.20 ns
+     - 2.98 ns
+     - 1.80 ns
    * - stop pin to strobe rising (strobe_ns)
-     - 3.69 ns
-     - 4.78 ns
-     - 3.18 ns
+     - 3.51 ns
+     - 4.53 ns
+     - 3.05 ns
    * - slowest resolution, stops 8 ps or more from the step (resolve_ns)
-     - 0.86 ns
-     - 1.91 ns
-     - 0.50 ns
+     - 0.69 ns
+     - 1.65 ns
+     - 0.43 ns
    * - slowest resolution of the sweep (resolve_near_ns)
-     - 1.38 ns
-     - 2.93 ns
-     - 0.84 ns
+     - 1.06 ns
+     - 2.92 ns
+     - 0.63 ns
    * - freeze to sample over the resolution (sample_margin_pct)
-     - 141 %
-     - 46 %
-     - 240 %
+     - 172 %
+     - 50 %
+     - 261 %
    * - strobe rising to valid falling, worst of 17 runs (strobe_hold_ns)
-     - 1.48 ns
-     - 2.03 ns
-     - 1.26 ns
+     - 1.57 ns
+     - 2.14 ns
+     - 1.32 ns
    * - reset pulse, and done rising to both latches cleared (reset_ns, clear_ns)
-     - 1.01, 0.85 ns
-     - 1.56, 1.24 ns
-     - 0.73, 0.65 ns
+     - 1.14, 0.99 ns
+     - 1.73, 1.43 ns
+     - 0.83, 0.76 ns
    * - stop pin to the end of the reset (dead_ns)
-     - 5.56 ns
-     - 7.46 ns
-     - 4.70 ns
+     - 5.50 ns
+     - 7.36 ns
+     - 4.65 ns
    * - 128th tap0 rise to the count settled (carry ripple_ns)
-     - 1.05 ns
-     - 1.81 ns
-     - 0.66 ns
+     - 1.08 ns
+     - 1.85 ns
+     - 0.68 ns
    * - 128th tap0 rise to strobe over the ripple (carry strobe_margin_pct)
-     - 256 %
-     - 167 %
-     - 390 %
+     - 231 %
+     - 147 %
+     - 353 %
 
-The logic's capture register can rely on the hold row, and the project holds it to at least 1.0 ns. The usable interval in a 256 ns laser frame is 256 ns less the longest dead time, 7.46 ns at slow. The crossings outside CI (slow at 85 C, fast at 1.08 V, opposite passives) have not been run for the sequencer.
+The logic's capture register can rely on the hold row, and the project holds it to at least 1.0 ns. The usable interval in a 256 ns laser frame is 256 ns less the longest dead time, 7.36 ns at slow. The reset pulse outlasts the clearing of both latches by 9% at fast, its tightest corner. At slow the carry run froze after a 129th rise of p0 and read count 129 with fine code 0, which the bench accepts because the count matches the rises of tap0 (note sequencer-run-drive). The sequencer's runs at the crossings outside CI are in the crossings page.

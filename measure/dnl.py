@@ -3,16 +3,19 @@ import numpy as np
 PHASES = 8
 
 
-def read_waves(path):
-    """Time and the eight latch outputs q0 to q7 from an ngspice wrdata file.
+def read_waves(path, names=None):
+    """Time and eight waves from an ngspice wrdata file.
 
     The file must be written with wr_singlescale and wr_vecnames, so its first
-    line names the time column and v(q0) to v(q7) in that order.
+    line names the time column and then the eight waves in the order given
+    (v(q0) to v(q7) unless other names are given).
     """
+    names = names or [f"v(q{k})" for k in range(PHASES)]
+    if len(names) != PHASES:
+        raise ValueError(f"{len(names)} wave names given, {PHASES} needed")
     with open(path) as handle:
         header = handle.readline().split()
-    names = [f"v(q{k})" for k in range(PHASES)]
-    if len(header) != PHASES + 1 or [name.lower() for name in header[1:]] != names:
+    if len(header) != PHASES + 1 or [name.lower() for name in header[1:]] != [name.lower() for name in names]:
         raise ValueError(f"{path}: header {header} does not name time and {names}")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != PHASES + 1 or data.shape[0] < 2:

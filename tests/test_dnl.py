@@ -122,3 +122,17 @@ def test_garbled_files_fail(tmp_path):
 def test_empty_worst_fails():
     with pytest.raises(ValueError):
         dnl.worst([])
+
+
+def test_ring_names_round_trip(tmp_path):
+    names = [f"v(xcore.p{k})" for k in range(8)]
+    path = tmp_path / "dnl_p.txt"
+    write(path, *ring(late={2: 10e-12}), names=names)
+    time, waves = dnl.read_waves(path, names)
+    _, values = dnl.fine_dnl(*dnl.transitions(time, waves, 0.6), 20)
+    assert values[1] == pytest.approx(0.08, abs=1e-3)
+    assert values[2] == pytest.approx(-0.08, abs=1e-3)
+    with pytest.raises(ValueError):
+        dnl.read_waves(path)
+    with pytest.raises(ValueError):
+        dnl.read_waves(path, names[:7])
