@@ -214,18 +214,18 @@ def latch_cell():
 
 
 # ring rows, upward from the ring's vss rail at y = 0
-BUS_GAP = 0.4                  # phase track to its shield
+BUS_GAP = 0.7                  # phase track to its shield
 Y_RUN, Y_RST, Y_VBN = 0.62, 1.85, 2.37
 Y_NF, Y_NS, Y_MR = 0.9, 2.65, 1.2
-Y_AN, Y_KN, Y_NTOP = 4.8, 5.0, 5.7
-Y_BUS = Y_NTOP + 0.85          # lowest bus shield
+Y_AN, Y_KN, Y_NTOP = 4.8, 4.75, 5.7
+Y_BUS = Y_NTOP + 1.35          # lowest bus shield
 BUS_PITCH = 0.2 + BUS_GAP
-Y_P = Y_BUS + 16 * BUS_PITCH + 0.85
-Y_KP, Y_AP, Y_PS = Y_P + 0.7, Y_P + 1.3, Y_P + 1.6
+Y_P = Y_BUS + 16 * BUS_PITCH + 1.35
+Y_KP, Y_AP, Y_PS = Y_P + 0.95, Y_P + 1.3, Y_P + 1.6
 Y_VBP, Y_CP = Y_PS + 3.88, Y_PS + 3.95
 Y_PH = Y_P + 5.95
 Y_RUNB, Y_VDD = Y_PH + 2.28, Y_PH + 2.9
-X_KG, X_IN, X_OUT = 0.55, 1.45, 2.35   # bus columns of a half stage
+X_IN, X_OUT = 1.1, 2.35       # bus columns of a half stage
 
 
 def track_y(phase):
@@ -247,24 +247,20 @@ def half_cell():
     box(cell, M1, mkn.strips[1] - 0.08, Y_NTOP - 0.295, mni.strips[0] + 0.08, Y_NTOP - 0.005)
     wire(cell, M1, [(mni.strips[1], Y_NTOP - 0.5), (mni.strips[1], Y_AN)], 0.16)
 
-    # gates to the bus columns
-    for dev, col in ((mkp, X_KG), (mpi, X_IN)):
+    # keeper gates up to metal 3 for the crossing within the stage, input gates to their bus column
+    for dev, y in ((mkp, Y_P - 0.35), (mkn, Y_NTOP + 0.35), (mpi, Y_P - 0.35), (mni, Y_NTOP + 0.35)):
         g = dev.gate[0]
-        y = Y_P - 0.35
-        box(cell, POLY, dev.gates[0][0], y, dev.gates[0][1], dev.poly[0])
+        side = -1 if dev in (mkp, mpi) else 1
+        box(cell, POLY, dev.gates[0][0], y, dev.gates[0][1], dev.poly[1] if side > 0 else dev.poly[0])
         contact(cell, g, y)
         via1(cell, g, y)
-        box(cell, M1, g - 0.145, y - 0.215, g + 0.145, y)
-        box(cell, M2, g - 0.145, y - 0.145, col + 0.1, y + 0.145)
-    for dev, col in ((mkn, X_KG), (mni, X_IN)):
-        g = dev.gate[0]
-        y = Y_NTOP + 0.35
-        box(cell, POLY, dev.gates[0][0], dev.poly[1], dev.gates[0][1], y)
-        contact(cell, g, y)
-        via1(cell, g, y)
-        box(cell, M1, g - 0.145, y, g + 0.145, y + 0.215)
-        box(cell, M2, g - 0.145, y - 0.145, col + 0.1, y + 0.145)
-        wire(cell, M2, [(col, y), (col, Y_P - 0.35)])
+        box(cell, M1, g - 0.145, y, g + 0.145, y + side * 0.215)
+        if dev in (mkp, mkn):
+            via2(cell, g, y)
+            box(cell, M2, g - 0.145, y, g + 0.145, y + side * 0.355)
+        else:
+            box(cell, M2, X_IN - 0.1, y - 0.145, g + 0.145, y + 0.145)
+    wire(cell, M2, [(X_IN, Y_NTOP + 0.35), (X_IN, Y_P - 0.35)])
 
     # drains to the out column, which runs on to the latch
     for y in (Y_P + 0.15, Y_NTOP - 0.15):
@@ -333,6 +329,17 @@ def stage_cell(half, latch):
         pad(cell, M1, x, y, 0.36, 0.29)
         via1(cell, x, y, m2=(0.29, 0.5))
         via2(cell, x, y, m2=(0.29, 0.5))
+    # keeper crossing: each phase reaches the other half's keeper gates by a short path
+    # at one row and a long one at the other, all on metal 3
+    yp, yn = Y_P + 0.15, Y_NTOP - 0.15
+    gp, gn = Y_P - 0.35, Y_NTOP + 0.35
+    box(cell, M3, -0.91, yp, -0.62, yp + 0.3)
+    box(cell, M3, 0.62, yn - 0.3, 0.91, yn)
+    wire(cell, M3, [(-0.765, yp), (-0.765, yp + 0.3), (0.255, yp + 0.3), (0.255, gp)])
+    wire(cell, M3, [(0.765, yp), (0.765, gp - 0.55), (-0.255, gp - 0.55), (-0.255, gp)])
+    wire(cell, M3, [(0.765, yn), (0.765, yn - 0.3), (-0.255, yn - 0.3), (-0.255, gn)])
+    wire(cell, M3, [(-0.765, yn), (-0.765, gn + 0.55), (0.255, gn + 0.55), (0.255, gn)])
+
     # keeper rails on metal 3, from the shared centre strips
     box(cell, M1, -0.145, Y_P + 0.005, 0.145, Y_P + 0.365)
     box(cell, M1, -0.145, Y_NTOP - 0.365, 0.145, Y_NTOP - 0.005)
@@ -369,15 +376,17 @@ def tap_inverter(cell):
 
 
 def tap_load(cell):
-    """Slots of phases 1 to 7: metal 1 that loads tapb as the tap inverter's gate does."""
+    """Slots of phases 1 to 7: a metal 1 finger between supply fingers that loads tapb
+    as much as the tap inverter's gate loads tapb0 (0.89 fF in ngspice at typical)."""
     ygap = LATCH_V - 1.75
     pad(cell, M1, SLOT_X, ygap)
-    wire(cell, M1, [(SLOT_X, ygap), (SLOT_X, ygap - STUB_L)], 0.16)
+    wire(cell, M1, [(SLOT_X, ygap + STUB_UP), (SLOT_X, ygap - STUB_DOWN)], 0.16)
     for x in (SLOT_X - 0.34, SLOT_X + 0.34):
-        wire(cell, M1, [(x, ygap - 0.43), (x, LATCH_H)], 0.16)
+        wire(cell, M1, [(x, ygap + 0.37), (x, LATCH_V)], 0.16)
+        wire(cell, M1, [(x, ygap - 0.37), (x, LATCH_H)], 0.16)
 
 
-STUB_L = 0.8      # metal 1 stand-in for the tap inverter's gate
+STUB_UP, STUB_DOWN = 1.24, 1.28  # tapb finger beside the supply fingers
 Y_PORT = LATCH_H - 0.6
 
 
@@ -421,7 +430,7 @@ def build():
         y = Y_BUS + k * BUS_PITCH
         wire(top, M3, [(x0, y), (x1, y)])
     for phase in range(8):
-        for col, net in ((X_OUT, phase), (X_IN, (phase + 3) % 8), (X_KG, (phase + 4) % 8)):
+        for col, net in ((X_OUT, phase), (X_IN, (phase + 3) % 8)):
             via2(top, at(phase, col), track_y(net), (0.2, 0.29), (0.29, 0.2))
     for x in (x0, 2 * W, 4 * W, 6 * W, x1):
         wire(top, M2, [(x, 0), (x, Y_P - 0.35)])
