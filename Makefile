@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/channel_logic.sv
 
-.PHONY: all setup rtl channel reset-test test pytest signoff clean
+.PHONY: all setup rtl layout layout-png channel reset-test test pytest signoff clean
 
 all: rtl
 
@@ -14,6 +14,22 @@ build/rtl/channel_logic.vvp: $(LOGIC)
 	iverilog -g2012 -o $@ -s channel_logic $(LOGIC)
 
 rtl: build/rtl/channel_logic.vvp
+
+# drawn core, and its schematic for the match without the estimated wire loads
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE := circuits/kengro_core.sp circuits/kengro_ring.sp circuits/kengro_latch.sp
+
+build/gds/kengro_core.gds: layout/kengro_core.py
+	$(KLAYOUT) -rd out=$@ -r layout/kengro_core.py
+
+build/lvs/kengro_core.sp: $(CORE)
+	mkdir -p build/lvs
+	cat $(CORE) | grep -v cparasitic > $@
+
+layout: build/gds/kengro_core.gds build/lvs/kengro_core.sp
+
+layout-png: layout
+	$(KLAYOUT) -rd gds=build/gds/kengro_core.gds -rd png=doc/kengro_core.png -r layout/kengro_core_png.py
 
 reset-test:
 	mkdir -p build/rtl
@@ -27,7 +43,7 @@ channel: setup rtl
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -386,7 +386,7 @@ def tap_load(cell):
         wire(cell, M1, [(x, ygap - 0.37), (x, LATCH_H)], 0.16)
 
 
-STUB_UP, STUB_DOWN = 1.24, 1.28  # tapb finger beside the supply fingers
+STUB_UP, STUB_DOWN = 0.5, 0.5   # tapb finger beside the supply fingers
 Y_PORT = LATCH_H - 0.6
 
 
@@ -482,6 +482,10 @@ def build():
         dummy(top, "dlp", mirror(1.85, 0.81), -2.35, LATCH_V)
         dummy(top, "dlp", mirror(TAPB_X + 0.105, 0.81), LATCH_V - 1.25, LATCH_V)
         dummy(top, "dln", mirror(TAPB_X + 0.135, 0.87), LATCH_V - 2.55, LATCH_H)
+    # q of the missing neighbour latch, so that q0 and q7 see the same wiring as the others
+    for x in (x0 - (W - Q_X), x1 + (W - Q_X)):
+        wire(top, M2, [(x, LATCH_V - 1.75), (x, Y_PORT)])
+        via1(top, x, LATCH_H)
     ntap = ly.create_cell("ntap1", "SG13_dev", {"w": 1.0e-6, "l": 0.78e-6})
     ptap = ly.create_cell("ptap1", "SG13_dev", {"w": 0.78e-6, "l": 0.78e-6})
     for x in (xl + 0.9, x1 + 2.9):
