@@ -1,10 +1,14 @@
 import os
 import sys
 
-try:
-    import pya
-except ImportError:
-    import klayout.db as pya
+import pya
+
+if "SG13_dev" not in pya.Library.library_names():
+    # outside the KLayout application: load the kit's technology and PCell library
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+    sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
+    pya.Technology.create_technology("sg13g2").load(os.path.join(kit, "tech/sg13g2.lyt"))
+    import sg13g2_pycell_lib  # noqa: F401
 
 # device sizes as in circuits/: kind, w (um), l (um), fingers
 DEVICES = {
@@ -50,7 +54,30 @@ DEVICES = {
     "dln": ("nmos", 0.15, 0.13, 1),
 }
 
-W = 3.0  # slice pitch: half a stage and its latch cell
+# floorplan (um): eight slices of pitch W, each a half stage above its latch cell;
+# ring rows upward from the vss rail at y = 0, latch rows downward
+W = 3.0
+BUS_GAP = 0.7  # phase track to its shield
+Y_RUN, Y_RST, Y_VBN = 0.62, 1.85, 2.37
+Y_NF, Y_NS, Y_MR = 0.9, 2.65, 1.2
+Y_AN, Y_KN, Y_NTOP = 4.8, 4.75, 5.7
+Y_BUS = Y_NTOP + 1.35  # lowest bus shield
+BUS_PITCH = 0.2 + BUS_GAP
+Y_P = Y_BUS + 16 * BUS_PITCH + 1.35
+Y_KP, Y_AP, Y_PS = Y_P + 0.95, Y_P + 1.3, Y_P + 1.6
+Y_VBP, Y_CP = Y_PS + 3.88, Y_PS + 3.95
+Y_PH = Y_P + 5.95
+Y_RUNB, Y_VDD = Y_PH + 2.28, Y_PH + 2.9
+X_IN, X_OUT = 1.1, 2.35  # bus columns of a half stage
+LATCH_V = -3.35  # middle vdd rail
+LATCH_H = -6.9  # lower vss rail
+TAPB_X = 1.64  # tapb on metal 2 in the latch
+Q_X = 2.75  # q on metal 2, down to its port
+SLOT_X = 0.54  # tap inverter gate, or its stand-in load
+STUB_UP, STUB_DOWN = 0.5, 0.5  # tapb finger of the tap load slots
+Y_PORT = LATCH_H - 0.6
+AUX_X = 8 * W + 5.0  # shared devices, right of the row ends
+
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -111,7 +138,7 @@ _variants = {}
 
 
 class Device:
-    """A kit PCell placed with its active area's lower left corner at (x, y)."""
+    # kit pcell, active area's lower left corner at (x, y)
 
     def __init__(self, cell, name, x, y):
         kind, w, l, ng = DEVICES[name]
@@ -133,8 +160,7 @@ class Device:
 
 
 def latch_cell():
-    """Phase latch between the vss rail at y = 0 and the vss rail at y = LATCH_H,
-    drawn for a slice whose pair centre is at x = 0; the input enters on metal 2 at the top."""
+    # pair centre at x = 0, between the vss rails at y = 0 and LATCH_H
     cell = ly.create_cell("latch")
     yn, yp, yv = -1.15, -2.05, LATCH_V
     ycp = yv - 0.95
@@ -212,28 +238,12 @@ def latch_cell():
     return cell
 
 
-
-# ring rows, upward from the ring's vss rail at y = 0
-BUS_GAP = 0.7                  # phase track to its shield
-Y_RUN, Y_RST, Y_VBN = 0.62, 1.85, 2.37
-Y_NF, Y_NS, Y_MR = 0.9, 2.65, 1.2
-Y_AN, Y_KN, Y_NTOP = 4.8, 4.75, 5.7
-Y_BUS = Y_NTOP + 1.35          # lowest bus shield
-BUS_PITCH = 0.2 + BUS_GAP
-Y_P = Y_BUS + 16 * BUS_PITCH + 1.35
-Y_KP, Y_AP, Y_PS = Y_P + 0.95, Y_P + 1.3, Y_P + 1.6
-Y_VBP, Y_CP = Y_PS + 3.88, Y_PS + 3.95
-Y_PH = Y_P + 5.95
-Y_RUNB, Y_VDD = Y_PH + 2.28, Y_PH + 2.9
-X_IN, X_OUT = 1.1, 2.35       # bus columns of a half stage
-
-
 def track_y(phase):
     return Y_BUS + (2 * phase + 1) * BUS_PITCH
 
 
 def half_cell():
-    """Complement half of a stage, pair centre at x = 0; the true half is its mirror image."""
+    # complement half, pair centre at x = 0; the true half is its mirror image
     cell = ly.create_cell("half")
 
     # p row: keeper shares the kp strip at the centre, input device outside
@@ -282,7 +292,7 @@ def half_cell():
 
 
 def stage_cell(half, latch):
-    """Tails of one stage with its two halves and their latch cells, centred at x = 0."""
+    # tails, both halves and their latch cells
     cell = ly.create_cell("stage")
     for trans in (pya.DTrans(0, 0), pya.DTrans(pya.DTrans.M90, 0, 0)):
         cell.insert(pya.DCellInstArray(half.cell_index(), trans))
@@ -329,8 +339,8 @@ def stage_cell(half, latch):
         pad(cell, M1, x, y, 0.36, 0.29)
         via1(cell, x, y, m2=(0.29, 0.5))
         via2(cell, x, y, m2=(0.29, 0.5))
-    # keeper crossing: each phase reaches the other half's keeper gates by a short path
-    # at one row and a long one at the other, all on metal 3
+    # Keeper crossing on metal 3: each phase reaches the other half's keeper gates by
+    # the short path at one row and the long path at the other, so both carry the same wire.
     yp, yn = Y_P + 0.15, Y_NTOP - 0.15
     gp, gn = Y_P - 0.35, Y_NTOP + 0.35
     box(cell, M3, -0.91, yp, -0.62, yp + 0.3)
@@ -349,15 +359,8 @@ def stage_cell(half, latch):
         via2(cell, 0, y1)
     return cell
 
-LATCH_V = -3.35   # middle vdd rail
-LATCH_H = -6.9    # lower vss rail
-TAPB_X = 1.64     # tapb on metal 2, below the latch
-Q_X = 2.75        # q on metal 2, below the latch
-SLOT_X = 0.54     # tap inverter gate, or its stand-in load
-
-
 def tap_inverter(cell):
-    """Slot of phase 0: the inverter that makes tap0, gate on tapb at (SLOT_X, ygap)."""
+    # slot of phase 0
     ycp = LATCH_V - 0.95
     ycn = ycp - 1.6
     ygap = ycp - 0.8
@@ -376,8 +379,8 @@ def tap_inverter(cell):
 
 
 def tap_load(cell):
-    """Slots of phases 1 to 7: a metal 1 finger between supply fingers that loads tapb
-    as much as the tap inverter's gate loads tapb0 (0.89 fF in ngspice at typical)."""
+    # Slots of phases 1 to 7. The finger between supply fingers is sized so that these
+    # phases reach q as late as phase 0 does with the tap inverter's gate on tapb0.
     ygap = LATCH_V - 1.75
     pad(cell, M1, SLOT_X, ygap)
     wire(cell, M1, [(SLOT_X, ygap + STUB_UP), (SLOT_X, ygap - STUB_DOWN)], 0.16)
@@ -386,12 +389,8 @@ def tap_load(cell):
         wire(cell, M1, [(x, ygap - 0.37), (x, LATCH_H)], 0.16)
 
 
-STUB_UP, STUB_DOWN = 0.5, 0.5   # tapb finger beside the supply fingers
-Y_PORT = LATCH_H - 0.6
-
-
 def dummy(cell, name, x, y, rail_y):
-    """Row-end dummy with gate, source and drain on the rail at rail_y."""
+    # gate, source and drain on the rail at rail_y
     d = Device(cell, name, x, y)
     edge = d.y1 if rail_y > d.y1 else d.y0
     yc = edge + (0.3 if rail_y > d.y1 else -0.3)
@@ -425,7 +424,7 @@ def build():
     x0, x1 = 0.0, 8 * W
     xl, xr = x0 - 4.6, x1 + 12.0
 
-    # phase bus: each phase track between vss shields, every column crosses all of them
+    # phase bus: every track between vss shields, every column across all of them
     for k in range(17):
         y = Y_BUS + k * BUS_PITCH
         wire(top, M3, [(x0, y), (x1, y)])
@@ -482,7 +481,7 @@ def build():
         dummy(top, "dlp", mirror(1.85, 0.81), -2.35, LATCH_V)
         dummy(top, "dlp", mirror(TAPB_X + 0.105, 0.81), LATCH_V - 1.25, LATCH_V)
         dummy(top, "dln", mirror(TAPB_X + 0.135, 0.87), LATCH_V - 2.55, LATCH_H)
-    # q of the missing neighbour latch, so that q0 and q7 see the same wiring as the others
+    # q wire of the missing neighbour latch, which q0 and q7 would otherwise lack
     for x in (x0 - (W - Q_X), x1 + (W - Q_X)):
         wire(top, M2, [(x, LATCH_V - 1.75), (x, Y_PORT)])
         via1(top, x, LATCH_H)
@@ -510,11 +509,8 @@ def build():
     return top
 
 
-AUX_X = 8 * W + 5.0   # shared devices, right of the row ends
-
-
 def shared_devices(top):
-    """Keeper rail devices and run inverter beside the ring rows, sample buffer beside the latches."""
+    # keeper rail devices and run inverter beside the ring rows, sample buffer beside the latches
     a = AUX_X
     s_runb, s_vss, s_run, s_vdd = a + 4.7, a + 5.3, a + 5.9, a + 6.5
 
