@@ -1,5 +1,6 @@
-kengro core, phase skew at a fixed starving current with the latches open
+kengro core, phase skew at DAC code 32 with the latches open
 .include $ROOT/circuits/kengro_core.sp
+.include $ROOT/circuits/kengro_bias.sp
 .csparam vddc={vdd}
 
 .subckt binv in out vdd vss
@@ -16,13 +17,23 @@ xn out in vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* starving bias of one DAC unit at code 32, diodes as in the bias block
-ibn vdd vbn 10u
-xdn vbn vbn vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcn vbn vss cparasitic c=0.3p $ gate load of the bias block's mirrors
-ibp vbp 0 10u
-xdp vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcp vbp vdd cparasitic c=1p
+* starving bias from the bias block at DAC code 32, its code pins driven through
+* inverters as in the tuning bench
+iref vdd iref 10u
+vcl cl 0 {vdd}
+vch ch 0 0
+xd0 cl code0 vdd vss binv
+xd1 cl code1 vdd vss binv
+xd2 cl code2 vdd vss binv
+xd3 cl code3 vdd vss binv
+xd4 cl code4 vdd vss binv
+xd5 ch code5 vdd vss binv
+xbias iref code0 code1 code2 code3 code4 code5 vbn vbp vseq iq idt vdd vss kengro_bias
+xiq iq iq vss vss sg13_hv_nmos w=6u l=3u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xidt idt idt vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xseq vseq vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xwn vbn vss cparasitic c=6f
+xwp vbp vss cparasitic c=6f
 
 * reset released at 1 ns, run at 1.5 ns, latches open throughout
 vrstn rstn 0 pwl(0 0 1n 0 1.06n {vdd})

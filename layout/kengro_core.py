@@ -161,20 +161,19 @@ X_B = PITCH / 2                 # stage boundary
 X_ID = 0.51                     # drain column, the spine of the phase
 X_KN, X_KP = 0.51, 0.57        # n and p keepers' left edges, so that each switch ends on the boundary
 X_KG = 0.88                     # keeper gates' left edge
-X_KC = 1.25                     # keeper gate contacts in the band
+X_KC = 0.98                     # keeper gate contacts in the band, on the gates
 X_TO, X_TI = 0.51, 1.1          # landings above the p input: spine, input gate
 X_BO, X_BI = 1.23, 0.45         # landings below the n input: spine, input gate
 X_RC = 1.35                     # reset gate contact
 Y_NR = 0.0                      # n input
 Y_KN = Y_NR + 1.51
 Y_RS, Y_RC = Y_NR + 0.1, Y_NR + 0.8       # reset device; its gate contact and the rst line
-Y_STN = Y_KN + 0.6                        # n stop keeper and its switch
-Y_RB = Y_STN + 0.63                       # their runb gate contacts
-Y_KB = Y_RB + 0.55                        # keeper contacts: the left keeper's
-Y_KA = Y_KB + 0.5                         # and the right keeper's
-Y_RN = Y_KA + 0.55                        # p switches' run gate contacts
-Y_STP = Y_RN + 0.33                       # p stop keeper and its switch
-Y_KP = Y_STP + 0.6
+Y_STN = Y_KN + 0.51                       # n stop keeper and its switch
+Y_RB = Y_STN + 0.7                        # the n switches' runb gate contacts, the right keeper's
+Y_RN = Y_RB + 0.5                         # the p switches' run gate contacts, the left keeper's
+Y_KA, Y_KB = Y_RB, Y_RN
+Y_STP = Y_RN + 0.4                       # p stop keeper and its switch
+Y_KP = Y_STP + 0.55
 Y_PR = Y_KP + 0.51
 Y_T4, Y_T5 = Y_PR + 2.93, Y_PR + 3.43
 Y_PS = Y_T5 + 0.62
@@ -358,11 +357,11 @@ def half_cell():
         box(cell, POLY, g[0], min(y, dev.poly[0]), g[1], max(y, dev.poly[1]))
         box(cell, POLY, g[0], y - 0.15, X_B, y + 0.15)
         contact(cell, X_B, y)
-        via(cell, X_B, y, 1, 3, tall=False, inner=(0.38, 0.38))
+        via(cell, X_B, y, 1, 3, tall=False, inner=(0.7, 0.21))
 
     # kn and kp have no wire, so their strips get the least area of metal 1
-    box(cell, M1, msf.strips[0] - 0.1, Y_STN + 0.02, msf.strips[0] + 0.1, Y_STN + 0.5)
-    box(cell, M1, msh.strips[0] - 0.1, Y_STP - 0.2, msh.strips[0] + 0.1, Y_STP + 0.28)
+    for dev in (msf, msh):
+        box(cell, M1, dev.strips[0] - 0.13, dev.y0 - 0.03, dev.strips[0] + 0.13, dev.y0 + 0.33)
 
     # keeper supplies along their rows to the boundary, where the switches' meet them
     for keeper, switch in ((mkn, msf), (mkp, msh)):
@@ -377,17 +376,13 @@ def stage_cell(half):
     for trans in (pya.DTrans(0, 0), pya.DTrans(pya.DTrans.M90, 0, 0)):
         cell.insert(pya.DCellInstArray(half.cell_index(), trans))
 
-    # Keeper crossing: the left phase reaches the right keeper's gates on metal 2, the
-    # right phase the left keeper's on metal 4. The two layers keep the crossing wires
-    # from coupling where they pass over each other's spine.
-    for side, y, top in ((1, Y_KA, 2), (-1, Y_KB, 4)):
-        box(cell, POLY, side * X_KG, y - 0.15, side * X_KC, y + 0.15)
-        pad(cell, POLY, side * X_KC, y, 0.3, 0.3)
-        pad(cell, CONT, side * X_KC, y, 0.16, 0.16)
-        box(cell, M1, side * (X_KC + 0.13), y - 0.105, side * (X_KC - 0.3), y + 0.105)
-        via(cell, side * (X_KC - 0.065), y, 1, top, tall=False)
-        via(cell, -side * X_ID, y, 1, top, tall=False)
-        wire(cell, METALS[top - 1], [(-side * X_ID, y), (side * (X_KC - 0.065), y)])
+    # keeper crossing on metal 2, the left phase to the right keepers' gates in the
+    # runb row and the right phase to the left keepers' in the run row
+    for side, y in ((1, Y_KA), (-1, Y_KB)):
+        contact(cell, side * X_KC, y)
+        via(cell, side * X_KC, y, 1, 2, tall=False)
+        via(cell, -side * X_ID, y, 1, 2, tall=False)
+        wire(cell, M2, [(-side * X_ID, y), (side * X_KC, y)])
 
     # ap up to the p tail, an down past the latches to the n tail
     box(cell, M1, -0.08, Y_PR + 2.6, 0.08, Y_PS)
