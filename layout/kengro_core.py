@@ -213,7 +213,7 @@ LEFT = {0: 0, 1: 5, 2: 6, 3: 3}
 # carry the same wiring; it runs up over the tails, or up along a stage boundary
 # from metal 4 below the rows, or down past the latches from metal 5.
 TRACK = {0: ("T", 5), 1: ("B", 4), 2: ("T", 4), 3: ("B", 5), 4: ("B", 4), 5: ("T", 5), 6: ("B", 5), 7: ("T", 4)}
-TRIM = {0: (0.0, 0.81), 1: (9.0, 5.3, 0.5), 2: (9.0, 0.0), 3: (0.0, 6.84), 4: (1.8, 1.8), 5: (10.8, 2.39), 6: (5.4, 2.56), 7: (3.6, 7.5)}
+TRIM = {0: (0.0, 0.0), 1: (9.0, 5.8, 0.5), 2: (9.0, 0.46), 3: (0.0, 4.81), 4: (1.8, 2.84), 5: (10.8, 0.0), 6: (5.4, 0.0), 7: (3.6, 7.65)}
 # and p1's track runs on past its load's input, where its branch is cut short
 EXTEND = {1: 0.8}
 RESET_PHASES = (1, 2, 3, 4)
@@ -481,9 +481,11 @@ def boundaries(top):
         wire(top, M2, [(xb, Y_KN + 0.15), (xb, y_sn)])
         wire(top, M2, [(xb, Y_KP + 0.15), (xb, Y_VDD)])
         via(top, xb, Y_VDD, 1, 2)
-        # vss between the q wires of neighbouring latches
-        wire(top, M4, [(xb, Y_LATCH + Y_SB - 0.55), (xb, Y_VSS)])
-        via(top, xb, Y_VSS, 1, 4)
+        # vss between the q wires of neighbouring latches, and at the stage centre
+        # between a q and its complement, which would otherwise slow each other
+        for x in (xb, xb + X_B) if k < 4 else (xb,):
+            wire(top, M4, [(x, Y_LATCH + Y_SB - 0.55), (x, Y_VSS)])
+            via(top, x, Y_VSS, 1, 4)
         # the boundary between latches filled on metals 1 and 2 between the supply
         # pads, each gap split at the least spacing, so that little couples across;
         # at the left end tapb0 leaves for the tap inverter on metal 1, and at both
