@@ -151,11 +151,11 @@ class Device:
 
 
 # Floorplan (um). Each stage is PITCH wide, its two halves mirror images about the
-# stage centre. A half stage is a column: its latch cell, the n input with its keeper
-# above, the band where the keeper gates cross, the p keeper and the p input. The
-# tails sit at the stage centre, the p tail above the rows and the n tail below the
-# latches. Phase tracks run on metal 4 and 5 just above the p input (T) and just below
-# the n input (B).
+# stage centre. A half stage is a column: its latch cell, the n input, the n keeper
+# and stop keeper, the band where the keeper gates cross, the p stop keeper and
+# keeper, and the p input. The tails sit at the stage centre, the p tail above the
+# rows and the n tail below the latches. Phase tracks run on metal 4 and 5 just above
+# the p input (T) and just below the n input (B).
 PITCH = 3.6
 X_B = PITCH / 2                 # stage boundary
 X_ID = 0.51                     # drain column, the spine of the phase
@@ -787,7 +787,7 @@ def build():
         label(top, M3, name, x0 + 0.4, y)
     label(top, M1, "vdd", x0 + 0.3, Y_VDD)
     label(top, M1, "vss", x0 + 0.3, Y_VSS)
-    # q on metal 4, 1.8 um from its neighbours, over the n tails to the bottom edge
+    # q on metal 4 between vss lines, over the n tails to the bottom edge
     y_q = Y_LATCH + Y_SB - 0.8
     for phase in range(8):
         xq = at(phase, X_QP)
