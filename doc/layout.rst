@@ -1,153 +1,212 @@
 Drawn core
 ==========
 
-The core (kengro_core) is drawn by one KLayout script, ``layout/kengro_core.py``,
-from the kit's PCells (nmos, pmos, ntap1, ptap1 of library SG13_dev) and the
-wires between them. ``make layout`` writes ``build/gds/kengro_core.gds`` and the
-schematic that the layout is matched against. Every device size sits in the
-table at the top of the script, which mirrors the schematics, so a resized ring
-is drawn by editing that table and the placement in ``half_cell`` and
-``stage_cell``.
+The core (kengro_core: the ring and the eight latch cells, with the sample
+buffer and the tap inverter) is drawn by one KLayout script,
+``layout/kengro_core.py``, from the kit's PCells (nmos, pmos, ntap1 and ptap1
+of library SG13_dev) and its own wires. ``make layout`` writes
+``build/gds/kengro_core.gds`` and the schematic that the layout is matched
+against. The device table at the top of the script holds every size of the
+ring, latch and core schematics, so a resized device is drawn by editing that
+table and, where its outline changes, the floorplan constants below it.
 
 .. image:: kengro_core.png
 
-The picture is made by ``layout/kengro_core_png.py`` (``make layout-png``).
+The picture comes from ``layout/kengro_core_png.py`` (``make layout-png``),
+which renders the GDS that ``make layout`` writes.
 
 Floorplan
 ---------
-The core is eight slices of 3 um, each a half stage above its latch cell. The
-four stages sit side by side in the order 0 to 3, and the two halves of a stage
-are mirror images about the stage centre, the true half (phase k) on the left
-and the complement half (phase k+4) on the right. The slices therefore carry the
-phases in the order p0, p4, p1, p5, p2, p6, p3, p7 from left to right.
+The four stages stand side by side at a pitch of 3.6 um in the order 0, 3, 1,
+2 from left to right. The two halves of a stage are mirror images about the
+stage centre, so the phases lie in the order p0, p4, p3, p7, p5, p1, p6, p2.
+The true and complement halves of every stage are the same cell.
 
-The ring rows run upward from the vss rail that it shares with the latch cells:
+A half stage is a column 1.8 um wide. From the bottom it holds its latch cell,
+the n input, the n keeper, the n stop keeper with its switch, a band with the
+gate contacts, the p stop keeper with its switch, the p keeper and the p
+input. The drain column (spine) of the half stage is a metal 1 strip that
+joins the drains of both inputs, both keepers and both stop keepers, and runs
+on past the reset device into the latch cell below. The inputs of the two
+halves share one diffusion strip at the stage centre, which is the tail node
+(an or ap) of the stage.
 
-* the footer (run) and the NMOS tail (vbn) of each stage, centred on the stage,
-  with the reset device of each half beside the footer;
-* the NMOS row, with the keeper of each half at the stage centre (both keepers
-  share the kn strip) and the input device outside it;
-* the phase bus;
-* the PMOS row, the same arrangement as the NMOS row;
-* the PMOS tail (vbp) and the header (runb) of each stage, and the vdd rail.
+The keepers and stop keepers of a half stage sit in one column on the spine,
+and one poly line carries the gates of all four. Each stop keeper shares its
+source diffusion with its switch (msf 0.2 um, msh 0.3 um), and the switch ends
+on the stage boundary, where its supply strip is shared with the switch of the
+next stage. The switch gates of both neighbours meet at a contact on the
+boundary, on the runb line (n switches) or the run line (p switches), both of
+metal 3 across the core. The keeper supplies run along their rows to the same
+boundary, and metal 2 on every boundary takes vss down to the latch rails and
+vdd up to the top rail.
 
-The latch cells hang below the shared vss rail in four rows: the clocked
-inverter's and the Schmitt trigger's NMOS, then their PMOS around a vdd rail of
-their own, and a second vss rail. Each latch cell has a slot beside its clocked
-inverter for the tap load (see below).
-
-The keeper rail devices and the run inverter sit right of the ring rows, and the
-sample buffer right of the latch rows. Bias and control lines (run, rst, vbn,
-kn, kp, vbp, runb, sample, sampleb) run across the core on metal 3. The well
-and substrate taps sit at both row ends, so no device is more than 16 um from
-one.
+The tails and run switches of each stage are centred on the stage: the p tail
+(12 um) and the header (24 um) above the rows, the n tail (6 um) and the
+footer (12 um) below the latch cells. The node an reaches the n tail on metal
+2 along the stage centre. The reset devices of p1 to p4 sit beside the n
+inputs, with rst on metal 3. The run and runbb inverters and the replica tails
+are placed right of the stages, the sample buffer right of the latch rows, and
+the tap inverter left of the latch of p0. Well and substrate taps sit at both
+ends of the core, with metal 2 supply straps.
 
 Matching
 --------
-Phase bus. Each phase has one metal 3 track across the whole width of the ring,
-between two vss shields, so every track has the same length and the same
-neighbours. A slice taps two tracks: its drain node (out column) joins the
-track of its own phase, and the gates of its input devices (in column) join the
-track of the phase three ahead. Both columns are straight metal 2 wires from
-the PMOS row to the NMOS row, and each crosses all 17 bus lines, so every
-phase has the same wire whatever its track.
+Phase tracks. Each phase drives the inputs of the half stage five phases ahead
+(p(k) is the input of half k+5). In the stage order 0, 3, 1, 2 that half is
+one pitch away for p1, p3, p5 and p7, and two pitches away for p0, p2, p4 and
+p6. Each track is one straight wire on metal 4 or metal 5, just above the p
+inputs or just below the n inputs, from the spine to a contact on the input
+gates of its load. The shorter tracks carry a dead-end branch (the trim table
+in the script), whose length was set from the extracted netlist so that all
+eight phases carry the same capacitance.
 
-Phase wire to the latch. The out column continues down past the footer and the
-reset device into the latch cell below it. It is the same straight wire in
-every slice, with the input column of its own slice on one side and a vss
-shield at the stage boundary on the other. The end slices have their shields
-at the same distance.
+Keepers. Each phase reaches the keeper gates of the other half of its stage by
+a metal 2 crossing in the band: the left phase in the runb row and the right
+phase in the run row. The two crossings are mirror images, and each passes
+over the other half's spine once.
 
-Keepers. Each phase drives the keeper gates of the other half of its stage
-through two metal 3 wires, one at the PMOS row and one at the NMOS row. The two
-crossing wires of a row cannot be mirror images, so they are drawn as a short
-and a long path, and each phase takes the short one at one row and the long one
-at the other.
+Latch cells. All eight are one cell, placed under its half stage and mirrored
+with it, so the phase enters every latch by the same wire. The latch of p0
+also drives the tap inverter, which no other latch has. Its q leaves on metal
+4 to the bottom edge, between vss lines of metal 4 on every stage boundary and
+stage centre.
 
-Latch cells. All eight latch cells are the one cell, placed mirrored with
-their halves. Phase 0's slot holds the tap inverter that makes tap0. The slots
-of phases 1 to 7 hold a metal 1 finger on tapb between supply fingers instead
-of a transistor, which keeps the transistor count. The finger is sized so that
-phases 1 to 7 reach q as phase 0 does with the inverter's gate on tapb0, in the
-core bench at typical. That gate takes 0.89 fF of charge over a full swing in
-ngspice, yet it delays q0 only as much as 0.16 fF more wire delays the other
-phases, and a finger of the full 0.89 fF left phase 0 early by 0.10 LSB.
+Row ends. The keeper rows and the four device rows of the latch cells end in
+dummies where the next stage's device would be, with gate and both strips on
+the rail, twelve in all. The stop keeper rows end in the switches, whose
+outer strip is the boundary strip that an inner switch shares with its
+neighbour.
 
-Row ends. Every device row that carries phase-matched devices ends in a dummy
-where the next stage's device would be, with gate, source and drain on the
-rail: the input devices of the PMOS and NMOS rows and the end devices of the
-four latch rows, twelve in all. The q wire of the missing neighbour latch is
-drawn at both ends too, because q0 and q7 otherwise carried 0.37 fF less. The
-tails of each stage stand alone, 3 um from the next stage's, and need no
-dummies.
+Extracted phase loads
+---------------------
+The figures are the sums of the capacitors on each phase in
+``build/extracted/kengro_core.spice`` (``signoff extract
+signoff/kengro_core.toml kengro_core``), in fF. The column vdd is mostly the
+n-well under the tracks above the p inputs.
+
+=====  =====  =====  =====  =============  =====
+Phase  Total  vss    vdd    other phases   other
+=====  =====  =====  =====  =============  =====
+p0     4.90   1.08   1.06   1.63           1.12
+p1     4.76   1.23   0.59   1.62           1.31
+p2     4.76   0.97   1.02   1.66           1.11
+p3     4.76   1.44   0.57   1.56           1.19
+p4     4.76   1.22   0.55   1.72           1.27
+p5     4.80   0.91   0.96   1.78           1.15
+p6     4.77   1.37   0.54   1.74           1.12
+p7     4.76   0.94   1.07   1.57           1.18
+=====  =====  =====  =====  =============  =====
+
+The spread is 2.9% (4.76 to 4.90 fF). p0, at the left end with a track of two
+pitches, carries 0.14 fF more than the others with no trim at all. The other
+seven are trimmed to 4.76 fF, because raising them to p0 would add 0.14 fF to
+each. In a copy of the core bench's deck that also measures the phases, their
+rising edges lie within 0.03 LSB of their eighths of a period at typical and
+at the fast corner.
+
+Every phase carries about twice the 2.5 fF that the schematic estimates. Most
+of it is the spine (about 9 um of metal 1 from the p input to the latch), the
+poly of the gates that each phase drives across the band, the track with its
+via stacks, and the keeper crossing. Each q carries 2.96 fF to the bottom edge,
+each tapb 1.42 fF, and tapb0 2.00 fF with its run to the tap inverter.
 
 Schematic for the match
 -----------------------
 The layout is matched against ``build/lvs/kengro_core.sp``, which ``make
 layout`` writes from the core, ring and latch schematics less their cparasitic
-lines. The estimated wire loads (2 fF on each phase, 0.6 fF on tapb1 to tapb7)
-cannot be drawn, so the match refuses them as ideal elements, and the extracted
-netlist brings the real wiring in their place.
+lines. The estimated wire loads (2.5 fF on each phase, 0.6 fF on tapb1 to
+tapb7) cannot be drawn, and the match refuses them as ideal elements. The
+extracted netlist brings the drawn wiring in their place. No stand-in load is
+drawn on tapb1 to tapb7.
 
 Ports
 -----
-=========  =====  =======================================  =====================
+=========  =====  =======================================  ========================
 Port       Dir    Function                                 Where
-=========  =====  =======================================  =====================
+=========  =====  =======================================  ========================
 vbn, vbp   in     starving bias                            metal 3, left edge
 run        in     1 runs the ring                          metal 3, left edge
 rst        in     reset state while run is low             metal 3, left edge
-sample     in     1 opens the latches                      metal 2, bottom edge
-q0..q7     out    latched phases                           metal 2, bottom edge
+sample     in     1 opens the latches                      metal 3, right edge
+q0..q7     out    latched phases                           metal 4, bottom edge
 tap0       out    phase 0 for the counter                  metal 2, bottom edge
-vdd, vss   in     supply                                   metal 1 rails, left
-=========  =====  =======================================  =====================
+vdd, vss   in     supply                                   metal 1 rails, left edge
+=========  =====  =======================================  ========================
 
 Results
 -------
-All figures come from ``signoff run signoff/kengro_core.toml`` (SIGNOFF PASS),
-on the extracted layout unless stated.
+The checks come from ``signoff run -j 2 signoff/kengro_core.toml``, which
+ended in SIGNOFF FAIL on its spec check: core_skew has no value at the slow
+corner and is missed at the fast one. The periods are those of the core bench
+at code 32, on the extracted core.
 
 =================================  ===============================================
 Figure                             Value
 =================================  ===============================================
-DRC, kit KLayout deck              0 violations (no antenna or density rules)
+DRC, kit KLayout deck              0 violations (antenna and density not run)
 LVS, Magic and netgen              match
-area (bounding box)                40.6 x 40.1 um, 1626 um2
-devices in the extracted netlist   192 transistors, 628 capacitors
-wiring on p0 to p7                 13.40 to 13.48 fF each (7.7 to vss, 3.8 to
-                                   other phases, 1.9 to other nets)
-wiring on tapb0                    1.94 fF, and the tap inverter's gate
-wiring on tapb1 to tapb7           2.10 fF
-ring tail nodes ap, an             2.17 fF, 1.44 fF
-core_skew at tt, slow, fast        0.008, 0.020, 0.014 LSB (limit 0.15)
-period at tt, slow, fast           2.64, 3.28, 2.33 ns
+planted fault input_track_offset   caught by LVS
+area (bounding box)                29.3 x 49.4 um, 1448 um2
+transistors, extracted             207
+core_skew at tt                    0.108 LSB (limit 0.15)
+core_skew at fast                  0.268 LSB, missed
+core_skew at slow                  no value (note layout-latch-drive)
+period at tt, fast                 0.819 ns, 0.705 ns
 =================================  ===============================================
 
-The wiring figures are the sums of the capacitors on each net in
-``build/extracted/kengro_core.spice`` (``signoff extract
-signoff/kengro_core.toml kengro_core``). The extracted netlist has 44 more
-transistors than the schematic: the twelve dummies, and 32 because Magic
-extracts every finger of the multi-finger tails, header and footer as its own
-device.
+The extracted netlist holds the 178 transistors of the schematic, the twelve
+dummies, and 17 more because Magic extracts each finger of the two-finger
+tails, run switches and run inverter as a device of its own.
 
-The core bench (``benches/core.sp``) biases the tails with a diode of one DAC
-unit at 10 uA, as the bias block does at code 32, releases reset and run, holds
-the latches open and loads every q with a standard-cell input. It prints the
-period of q0 and the largest distance of q1 to q7 from their ideal eighths of
-a period after q0, in LSB, which is the row core_skew.
+The core bench (``benches/core.sp``) biases the core from the bias block at
+DAC code 32, with its code pins driven through inverters as in the tuning
+bench. It releases reset and run, holds the latches open, loads every q with a
+standard-cell input, and prints the period of q0 and the largest distance of q1
+to q7 from their ideal eighths of a period after q0, in LSB, which is the row
+core_skew. The row has no mismatch, which belongs to fine_dnl.
+
+Tuning range on the extracted core
+----------------------------------
+With the drawn core as the channel's leaf, ``signoff sim -j 2 --samples 0
+signoff/kengro.toml tuning --corner tt`` runs the tuning bench on the extracted
+core. The same command with ``--schematic`` runs it on the schematic for the
+match, which has no wire loads. The column "schematic" is the ring and latch
+schematics with their estimated wire loads, from the same command on a copy of
+``signoff/kengro.toml`` that lists kengro_ring and kengro_latch among its cells
+and has no kengro_core cell. All three runs leave out the mismatch row. Periods are in ns; the
+crossings are those of the rows at typical.
+
+================================  =========  =========  =============  =============
+Figure                            extracted  schematic  no wire loads  row
+================================  =========  =========  =============  =============
+code 0, 1.2 V, 27 C               1.101      1.163      0.964
+code 63, 1.2 V, 27 C              0.700      0.725      0.609
+floor, 1.2 V, 27 C                0.384      0.3955     0.339          at most 0.40
+code 0, least of the crossings    1.0385     1.112      0.920          at least 1.05
+code 63, most of the crossings    0.790      0.811      0.684          at most 0.95
+floor, most of the crossings      0.483      0.495      0.423          at most 0.65
+largest step (%)                  1.38       1.45       1.42           at most 1.8
+================================  =========  =========  =============  =============
+
+The least code 0 lies at 1.32 V and 0 C in all three. On the extracted core it
+misses the row there (1.0385 ns) and at 1.32 V and 85 C (1.0497 ns); the other
+rows are met. The drawn ring runs 2 to 7% faster than its schematic although
+each phase carries about twice the estimated wire (note layout-ring-speed).
 
 Known shortfalls
 ----------------
-* The phase wiring is 13.4 fF against the 2 fF estimate of the schematic, and
-  the ring runs at 2.64 ns at a 10 uA unit on the extracted core against 0.75 ns
-  on its schematic without wire loads (``signoff sim signoff/kengro_core.toml
-  core --corner tt`` and the same with ``--schematic``). The bus and its two
-  columns carry most of it: 23 um of track between shields and about 38 um of
-  metal 2 columns per phase. A first cut with the keepers on the bus had 15.6 fF.
-  The present ring cannot reach 1 ns at any code with this load.
-* With the drawn core as the channel's leaf, ``signoff sim signoff/kengro.toml
-  dnl --corner tt --samples 0`` runs on the extracted core but gives no figure:
-  q0 rises every 3.28 ns at code 0, and the trial window of 12.5 ns holds fewer
-  than eight rises.
-* The core_skew row has no mismatch; the stage mismatch belongs to fine_dnl.
+* Each phase carries 4.76 to 4.90 fF of wire, about twice the 2.5 fF that the
+  ring was sized with. The band between the inputs (keepers, stop keepers and
+  their contacts) sets the length of the spine and of the gate poly that
+  crosses it, and the tracks to the half stage two pitches away are 7 um
+  long. The ring nevertheless runs faster than its schematic (note
+  layout-ring-speed), and tuning_code0 is missed at 1.32 V at typical.
+* core_skew is missed at the fast corner (0.268 LSB, 0.20 on the schematic)
+  and gives no value at the slow corner, where latch 0 and tap0 do not swing
+  fully at the ring's rate (note layout-latch-drive).
+* No stand-in load is drawn on tapb1 to tapb7, so q0 rises 0.05 to 0.2 LSB
+  after the other phases' eighths, from typical to fast.
+* Not run on the extracted core: the channel bench, the dnl bench, the tuning
+  bench at the slow and fast corners, and the mismatch rows. The kit deck's
+  antenna and density rules were not run.
