@@ -6,9 +6,9 @@ What failed
 The first drawing of the present ring missed the core_skew row at typical,
 with 0.19 LSB against at most 0.15 (``signoff sim signoff/kengro_core.toml
 core --corner tt``, extracted layout). After the band between the n and p
-inputs was shortened it still read 0.17 LSB. A copy of that run's deck that
-also measured every phase and both stages of every latch showed the ring
-phases within 0.02 LSB of their eighths of a period. The skew came from the
+inputs was shortened, a copy of that run's deck that also measured every
+phase and both stages of every latch read 0.17 LSB. It showed the ring phases
+within 0.02 LSB of their eighths of a period, so the skew came from the
 latches: q0 rose 0.06 LSB late, and q4 and q7 rose 0.11 and 0.06 LSB earlier
 than the other phases. The clocked inverter of latch 4 was 6 ps faster than the
 others (178 against 184 to 186 ps).
