@@ -1,4 +1,6 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
+// The cosimulation shim stops when ngspice backs off to a time more than one
+// tick behind the logic's, which a 1 ps tick made fatal after a 1.2 ps back-off.
 
 // d_cosim takes one input and one output vector, in port order, so the
 // macro's buses arrive bit by bit and are gathered here.

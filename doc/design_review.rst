@@ -120,7 +120,7 @@ The plan was read against the specification before design work, by working concr
    * - 16
      - Model and transistors whose searches end one code apart differ by a whole step, up to 2.5% near code 0 at fast.
      - serious
-     - Steps of at most 1.8% over the codes at every crossing; the model and its agreement bench follow.
+     - Steps of at most 1.8% over the codes at every crossing (largest 1.64%); the model and its agreement bench are not built yet.
      - tuning_step rows; the agreement bench is not built yet.
    * - 17
      - At slow every stop after calibration strobed with valid low, so photons were lost.
@@ -150,12 +150,12 @@ The plan was read against the specification before design work, by working concr
    * - 22
      - Five samples at typical gave a fine DNL of 0.10 to 0.16 LSB with adjacent codes alternating in sign, which points at the true and complement halves.
      - minor
-     - None needed against the 0.4 LSB row; the halves are drawn alike in the layout.
-     - fine_dnl, 5 samples a corner.
+     - The figure came mostly from the latch cells: with the latches held open, their delay from phase to q differed by up to 130 ps between cells at slow, and a conversion never sees that delay because the latches sample a frozen ring. The dnl bench now takes the transitions from the ring's phase pairs with the latch cells in place as load (note dnl-latch-delay). The halves are drawn alike in the layout.
+     - fine_dnl, 5 samples a corner, on the schematic; the extracted core is not yet the channel's leaf.
    * - 24
      - The first period after run rises was about 5% long and bent the short intervals by almost 1 LSB against the end-point line.
      - serious
-     - The pending stage's tails draw gate charge from vbn and vbp when they turn on from cut-off; a replica of half a tail on each line hands most of it back (note ring-start-kick).
+     - The pending stage's tails draw gate charge from vbn and vbp when they turn on from cut-off; a replica of half a tail on each line hands most of it back (note ring-start-kick). run was also driven too weakly to start the ring cleanly at slow; it is now buffered (note sequencer-run-drive).
      - tuning bench: start_bend_lsb at every corner and crossing; conversion at every corner.
    * - 23
      - Three channel runs, three agreement runs, 15 dnl samples and 12 tuning runs put CI past its 30-minute aim.

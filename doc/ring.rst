@@ -102,19 +102,19 @@ once with the tails fully on.
 Process    Temp   Supply  Code 0    Code 63    Largest   Floor     Start bend  First period
            (C)    (V)     (ns)      (ns)       step (%)  (ns)      (LSB)       stretch (%)
 =========  =====  ======  ========  =========  ========  ========  ==========  ============
-fast       0      1.08    1.150     0.713      1.38      0.390     0.27        -3.5
-fast       0      1.32    1.081     0.613      1.64      0.267     0.37        -6.4
-fast       85     1.08    1.121     0.704      1.36      0.394     0.42        -6.4
-fast       85     1.32    1.070     0.617      1.60      0.282     0.93        -11.0
-slow       0      1.08    1.313     0.918      1.05      0.622     0.72        3.0
-slow       0      1.32    1.114     0.713      1.23      0.392     0.47        -4.4
-slow       85     1.08    1.330     0.927      1.07      0.627     0.82        -4.2
-slow       85     1.32    1.156     0.740      1.26      0.416     0.67        -5.9
-tt         0      1.08    1.242     0.811      1.24      0.493     0.52        0.6
-tt         0      1.32    1.112     0.666      1.45      0.326     0.22        -6.2
-tt         85     1.08    1.226     0.806      1.22      0.495     0.60        -4.8
-tt         85     1.32    1.122     0.678      1.45      0.343     0.48        -8.7
-tt         27     1.2     1.163     0.725      1.35      0.396     0.40        -4.4
+fast       0      1.08    1.150     0.713      1.38      0.390     0.29        0.8
+fast       0      1.32    1.081     0.613      1.64      0.267     0.32        -3.4
+fast       85     1.08    1.121     0.704      1.36      0.394     0.32        -4.3
+fast       85     1.32    1.070     0.617      1.60      0.282     0.84        -8.3
+slow       0      1.08    1.312     0.918      1.05      0.622     0.76        4.7
+slow       0      1.32    1.114     0.712      1.25      0.392     0.51        2.9
+slow       85     1.08    1.329     0.927      1.07      0.627     0.33        -3.7
+slow       85     1.32    1.156     0.739      1.26      0.416     0.18        -3.6
+tt         0      1.08    1.242     0.811      1.23      0.493     0.51        3.0
+tt         0      1.32    1.112     0.666      1.45      0.326     0.23        -0.7
+tt         85     1.08    1.226     0.806      1.22      0.495     0.19        -3.8
+tt         85     1.32    1.122     0.678      1.45      0.343     0.42        -4.9
+tt         27     1.2     1.162     0.725      1.35      0.396     0.24        -1.4
 =========  =====  ======  ========  =========  ========  ========  ==========  ============
 
 Every step is positive at every crossing. Code 63 is at most 0.927 ns (slow,
@@ -125,14 +125,40 @@ has to hold at every crossing while the floor moves from 0.27 to 0.63 ns, and a
 wider current range would make the largest step at code 0 grow past 1.8%. The
 largest step is 1.64% (fast, 0 C, 1.32 V), 9% inside the bound. Over 5 mismatch
 samples at typical the largest step is 1.21 to 1.44% and every sample is
-monotonic. Start bend is the largest change of the lag of a phase edge against
+monotonic.
+
+Mismatch moves the whole range as well. Over the same 5 samples code 0 lies
+between 1.064 and 1.260 ns at typical, mostly from the DAC's reference and
+mirrors, and in runs of 5 samples at the other corners (not rows) code 63
+reached 0.969 ns at slow (sample 4) and code 0 fell to 0.974 ns at fast
+(sample 5). In those samples no code gives 1 ns, and the search would leave
+the LSB up to 3% off. The rows bound the range at the nominal crossings only,
+and this spread stands in the pending list. Start bend is the largest change of the lag of a phase edge against
 the line through the later edges, from the third transition on, and the first
 period stretch is the first whole period against the mean.
 
-Runs: ``signoff sim signoff/kengro.toml tuning --corner tt,slow,fast``, which
+Run: ``signoff sim signoff/kengro.toml tuning --corner tt,slow,fast``, which
 takes each corner's process at the four crossings of supply and temperature
-that the tuning rows name and typical on its own, and ``--corner tt --samples
-5`` for the mismatch samples. All are schematic runs with the estimated phase
-wire of 2.5 fF.
+that the tuning rows name, each corner on its own, and 5 mismatch samples at
+each corner. All are schematic runs with the estimated phase wire of 2.5 fF,
+and run driven through the sequencer's output stage.
+
+Fine DNL
+--------
+The latches sample a frozen ring, so a code boundary is where the keepers
+resolve a stage frozen mid-transition, at the crossing of a complementary
+pair. The dnl bench trims the DAC code to the longest period at or above 1 ns,
+runs the core with its latch cells in place and takes the transition of code
+k as the mean of p(k) rising and p(k+4) falling through vdd/2, over 20
+periods (note dnl-latch-delay). Run: ``signoff sim signoff/kengro.toml dnl
+--corner tt,slow,fast``, 5 mismatch samples a corner, schematic.
+
+=======  ====================
+Corner   DNL over 5 samples
+=======  ====================
+tt       0.032 to 0.067 LSB
+slow     0.018 to 0.044 LSB
+fast     0.039 to 0.080 LSB
+=======  ====================
 
 Figures not given here were not run.

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module kengro_ctrl #(
     // T = 640 (1 + s/2) - L, s the largest frequency step between adjacent codes

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 // The true phases 0..3 form a Johnson code, fine code 0 being the state just
 // after phase 0 rose. A bubble is any state outside the code or a complement
