@@ -168,14 +168,16 @@ core_skew. The row has no mismatch, which belongs to fine_dnl.
 
 Tuning range on the extracted core
 ----------------------------------
-With the drawn core as the channel's leaf, ``signoff sim -j 2 --samples 0
-signoff/kengro.toml tuning --corner tt`` runs the tuning bench on the extracted
-core. The same command with ``--schematic`` runs it on the schematic for the
-match, which has no wire loads. The column "schematic" is the ring and latch
-schematics with their estimated wire loads, from the same command on a copy of
-``signoff/kengro.toml`` that lists kengro_ring and kengro_latch among its cells
-and has no kengro_core cell. All three runs leave out the mismatch row. Periods are in ns; the
-crossings are those of the rows at typical.
+The channel's configuration still lists the ring and latch schematics, so
+its rows are judged without the drawn core. A copy of
+``signoff/kengro.toml`` that lists kengro_core with its layout key in place of
+kengro_ring and kengro_latch ran the tuning bench on the extracted core
+(``signoff sim -j 2 --samples 0 <copy> tuning --corner tt``), and the same
+command with ``--schematic`` on the schematic for the match, which has no wire
+loads. The column "schematic" is the committed configuration with the ring and
+latch schematics and their estimated wire loads. All three runs leave out the
+mismatch row. Periods are in ns; the crossings are those of the rows at
+typical.
 
 ================================  =========  =========  =============  =============
 Figure                            extracted  schematic  no wire loads  row
