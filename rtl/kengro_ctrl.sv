@@ -3,9 +3,11 @@
 module kengro_ctrl #(
     // T = 640 (1 + s/2) - L, s the largest frequency step between adjacent codes
     // and L the reading lost to the start and stop latencies of a calibration run.
-    // s = 1.8 % (the tuning-range bound). L from the channel bench: 3.94 at tt
-    // (code 32), 4.57 at fast (code 1), 0.97 at slow (code 63 at 1.32 ns, as no
-    // code reaches 1 GHz there). T = 645.8 - 4.6 rounded down, as with the tt L.
+    // Measured on the channel bench: L = -0.08 at tt (code 13), -0.14 at slow
+    // (code 40), -1.07 at fast (code 5), s = 1.64 % (tuning bench, fast, 0 C,
+    // 1.32 V), which give T = 645 to 646. T was set at 641 from the L of an
+    // earlier sequencer (2.1 at tt, 3.9 at slow); with it the channel bench
+    // reads an LSB of 125.0, 125.0 and 126.0 ps. The change to 645 is not run.
     parameter int unsigned Threshold = 641
 ) (
     input  logic        clk,

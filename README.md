@@ -1,6 +1,6 @@
 # kengro
 
-kengro is an 11-bit photon-timing channel for a wearable fluorescence-lifetime sensor on IHP SG13G2. The avalanche of a stacked SPAD starts a gated, current-starved ring oscillator, and the laser-synchronous stop freezes it. The eight ring phases, 125 ps apart, give the three fine bits, and an 8-bit count of the 1 ns ring periods gives the coarse bits, so 2048 codes cover 256 ns. A 6-bit current DAC trims the ring's starving current. This release is the whole channel at transistor level, working at the typical corner, with the DAC code as a pin. The calibration search, the corners, the drawn core and the model follow.
+kengro is an 11-bit photon-timing channel for a wearable fluorescence-lifetime sensor on IHP SG13G2. The avalanche of a stacked SPAD starts a gated, current-starved ring oscillator, and the laser-synchronous stop freezes it. The eight ring phases, 125 ps apart, give the three fine bits, and an 8-bit count of the 1 ns ring periods gives the coarse bits, so 2048 codes cover 256 ns. At start-up the logic counts the ring against the 50 MHz reference and searches the 6-bit DAC code that sets the ring's starving current. This release is the whole channel at transistor level with the search in the logic, judged at the typical, slow and fast corners, and the ring and latch cells drawn as one core. The real-number model, the logic's testbench and flow, and the datasheet follow.
 
 ```
              vddh                              vdd
@@ -9,60 +9,87 @@ kengro is an 11-bit photon-timing channel for a wearable fluorescence-lifetime s
               │ gate, det │   ┌─────────┐ run, rst, sample  ┌────────── core ──────────┐
   iref ─┤ bias ├─iquench──┘   │sequencer├──────────────────►│ ring ─p0..p7─► 8 latches ├─q0..q7──►
         │ 6-bit│─vbn, vbp────►│         │                   │                 tap0     │
-  code ─┤ DAC  │              └┬───┬────┘                   └──────────────────┬───────┘
+  code ─┤ DAC  │  vseq───────►└┬───┬────┘                   └──────────────────┬───────┘
                     stop ──────┘   └─ strobe, valid ──► logic ◄── c0..c7, ovf ─ counter ◄┘
-          cal_mode, cal_start, cal_stop, clear, arm ◄── logic (kengro_ctrl)
+          cal_mode, cal_start, cal_stop, clear, arm, code ◄── logic (kengro_ctrl)
 ```
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V core, 3.3 V front end, 27 C), from the schematic with estimated wire loads. None comes from the model or an extracted layout yet, and the slow and fast corners are open (see `signoff/pending`). Each run is `signoff sim signoff/kengro.toml BENCH --corner tt`, except the mismatch samples of fine_dnl, which come from the whole CI run.
+Every figure comes from the schematic with estimated wire loads, except the rows of the drawn core, which come from its extracted layout. The corners are typical (tt, 1.2 V core, 3.3 V front end, 27 C), slow (ss, 1.08 V, 3.0 V, 0 C, wcs passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). A run is `signoff sim signoff/kengro.toml BENCH --corner tt,slow,fast`, and the tuning rows also take each corner's process at 1.08 and 1.32 V and 0 and 85 C. Margins are to the limit, as a share of it.
 
-| Row | Figure | Typical | Limit | Bench |
-|---|---|---|---|---|
-| conversion_typical | worst code error from the line through the shortest and longest interval | 0.99 LSB | 1.5 LSB | channel |
-| lsb | LSB from two stops 32 ns apart, code pinned at 32 | 125.0 ps | 121.25 to 128.75 ps | channel |
-| power | both supplies over a 256 ns frame with a 240 ns interval | 311 uW | 500 uW | channel |
-| calibration_time | the search is not built | none | 1000 ns | channel |
-| fine_dnl | latched phase transitions over 20 periods, 5 mismatch samples | 0.10 to 0.16 LSB | 0.4 LSB | dnl |
-| rearm | photon to anode at 10% of the 3 V excess bias | 29.5 ns | 50 ns | rearm |
-| precision (stretch) | .noise of one starved stage, 2048 transitions | 0.45 LSB | 0.5 LSB | noise |
-| logic_reset | outputs unknown during and after reset | 0 | 0 | reset |
-| false_starts | gating, enable with a start left set, photon after the stop | 0 | 0 | modes |
-| lost_conversions | arm falling between photon and stop | 0 | 0 | modes |
-| calibration_stops | laser stop inside a calibration run | 0 | 0 | modes |
-| edge_step | largest code step, stops in 2 ps steps across a p0 edge | 1 LSB | 1 LSB | edge |
-| edge_monotonic | codes of that sweep monotonic | 1 | 1 | edge |
-| strobe_hold | q, count, ovf and valid stable after strobe | 2.40 ns | at least 1.0 ns | edge |
-| idle_count | count errors after 10 us idle in reset | 0 | 0 | counter |
-| bias_settling | vbn and vbp to 0.1% after a DAC code step | 18.7 ns | 20 ns | bias |
+| Row | Limit | tt | slow | fast | Worst margin | Bench |
+|---|---|---|---|---|---|---|
+| conversion_typical, conversion | 1.5 LSB | 1.00 LSB | 0.97 LSB | 0.60 LSB | 33% | channel |
+| lsb | 121.25 to 128.75 ps | 125.0 ps | 125.0 ps | 126.0 ps | 74% | channel |
+| calibration_time | 1000 ns | 795 ns | 795 ns | 795 ns | 20% | channel |
+| power (typical only) | 500 uW | 420 uW |  |  | 16% | channel |
+| fine_dnl, 5 mismatch samples | 0.4 LSB | 0.067 LSB | 0.044 LSB | 0.080 LSB | 80% | dnl |
+| rearm, 3 V excess | 50 ns | 26.6 ns | 28.8 ns | 25.2 ns | 42% | rearm |
+| precision (stretch), .noise estimate | 0.5 LSB | 0.152 LSB | 0.161 LSB | 0.179 LSB | 64% | noise |
+| inl, model_agreement, logic_bench, flow rows |  | not built | not built | not built |  | model, agreement, rtl, flow |
+| logic_reset | 0 | 0 |  |  |  | reset (no corner) |
+| false_starts, lost_conversions, calibration_stops | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |  | modes |
+| edge_step, edge_monotonic | 1 LSB, monotonic | 1, yes | 1, yes | 1, yes |  | edge |
+| strobe_hold | at least 1.0 ns | 1.57 ns | 2.14 ns | 1.32 ns | 32% | edge |
+| sample_margin | at least 30% | 172% | 50% | 261% | 67% | edge |
+| dead_time | 8 ns | 5.50 ns | 7.36 ns | 4.65 ns | 8% | edge |
+| carry_count, carry_margin | 0, at least 30% | 0, 231% | 0, 147% | 0, 353% |  | carry |
+| idle_count, fast_count (3.0 GHz), fast_count_slow (1.3 GHz) | 0 each | 0, 0 | 0, 0 | 0, 0 |  | counter |
+| bias_settling | 20 ns | 31.3 ns | 49.0 ns | 31.1 ns | missed, pending | bias |
+| detector_threshold, 3 V excess | 0.3 to 0.8 V | 0.541 V | 0.382 V | 0.714 V | 11% | rearm |
+| thin_gate_n1 | at least 0 mV | 27.4 mV | 47.4 mV | 19.6 mV |  | rearm |
+| tuning_code63, worst of 4 crossings | 0.95 ns | 0.811 ns | 0.927 ns | 0.713 ns | 2.5% | tuning |
+| tuning_code0, least of 4 crossings | at least 1.05 ns | 1.112 ns | 1.114 ns | 1.070 ns | 1.9% | tuning |
+| tuning_step, worst of 4 crossings | 1.8% | 1.45% | 1.26% | 1.64% | 9% | tuning |
+| tuning_step_mismatch, 5 samples | 1.8% | 1.44% |  |  | 20% | tuning |
+| tuning_monotonic | every step positive | yes | yes | yes |  | tuning |
+| ring_floor, worst of 4 crossings | 0.65 ns | 0.495 ns | 0.627 ns | 0.394 ns | 3.6% | tuning |
+| ring_floor_typical | 0.40 ns | 0.396 ns |  |  | 1.1% | tuning |
+| core_skew, extracted core | 0.15 LSB | 0.108 LSB | no value | 0.268 LSB | missed, pending | core (kengro_core) |
+| DRC, LVS of the drawn core | 0 errors, match | 0, match |  |  |  | kengro_core |
 
-The channel bench also reads a calibration code of 636 for the 80 ns calibration interval, a least-squares code error of 0.60 LSB, and no bubble. Without mismatch the dnl bench reads 0.018 LSB. At the fast corner the same benches read fine_dnl 0.09 to 0.11 LSB over 5 mismatch samples and rearm 27.7 ns, and at slow rearm 33.0 ns. The ring's tuning range does not reach 1 ns at slow or fast, and at slow the channel converts only 1 of 11 photons, so the corner rows of the channel are open.
+The channel bench runs the whole calibration search in the same run, with laser stops every 256 ns running through it, then converts eleven photons. Its calibration at each corner:
 
-The channel bench calibrates (one 4-period reading at the pinned code 32), then converts these photon-to-stop intervals. Code 0 lies about 1.4 ns after the photon, which is the start delay of the front end and the sequencer less the stop delay.
-
-| Photon to stop | Code | Count | Fine code |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| 1.8435 ns | 3 | 0 | 3 |
-| 2.0935 ns | 5 | 0 | 5 |
-| 2.4685 ns | 8 | 1 | 0 |
-| 3.3435 ns | 14 | 1 | 6 |
-| 3.7185 ns | 17 | 2 | 1 |
-| 4.8310 ns | 26 | 3 | 2 |
-| 6.4560 ns | 39 | 4 | 7 |
-| 6.9686 ns | 43 | 5 | 3 |
-| 35.3435 ns | 270 | 33 | 6 |
-| 130.0310 ns | 1028 | 128 | 4 |
-| 240.0310 ns | 1907 | 238 | 3 |
+| DAC code found | 13 | 40 | 4 |
+| reading at that code, 80 ns | 639 | 639 | 635 |
+| L, reading lost to the latencies | -0.08 | -0.14 | -1.07 |
+| least-squares code error (LSB) | 0.78 | 0.68 | 0.37 |
+| bubbles | 0 | 0 | 0 |
+| power over the frame (uW), a row at tt only | 420 | 321 | 572 |
 
-The intervals are read from the waveforms (trigger at 0.5 V, stop pin at vdd/2). The code error is taken against the line through the codes of the shortest and longest interval (0.99 LSB), and the LSB from the pair 3.3435 and 35.3435 ns, 256 codes apart. Run: `signoff sim signoff/kengro.toml channel --corner tt`, schematic.
+The intervals of the channel bench and their codes:
+
+| Photon to stop | tt | slow | fast |
+|---|---|---|---|
+| 1.8435 ns | 7 | 4 | 8 |
+| 2.0935 ns | 10 | 6 | 10 |
+| 2.4685 ns | 12 | 9 | 13 |
+| 3.3436 ns | 19 | 16 | 20 |
+| 3.7185 ns | 22 | 19 | 23 |
+| 4.8311 ns | 31 | 27 | 32 |
+| 6.4560 ns | 44 | 40 | 45 |
+| 6.9685 ns | 48 | 45 | 49 |
+| 35.3436 ns | 275 | 272 | 274 |
+| 130.0310 ns | 1032 | 1031 | 1024 |
+| 240.0311 ns | 1910 | 1913 | 1895 |
+
+The intervals are read from the waveforms (trigger at 0.5 V, stop pin at vdd/2). The code error is taken against the line through the codes of the shortest and longest interval, and the LSB from the pair 3.3 and 35.3 ns, 256 codes apart. At every corner the shortest interval converts after less than one ring period, and no code carries a bubble.
+
+The tuning rows at the 12 crossings are in the ring page, Tuning range. The codes 0 and 63 clear their bounds by about 2% only, which is the most that the window of 1.05 to 0.95 ns leaves when the ring's floor moves from 0.27 to 0.63 ns over the crossings. The drawn core and its checks are in the layout page, and the block pages hold each block's own figures.
+
+Not yet built: the model (rows inl and model_agreement), the logic's testbench (logic_bench), the flow (flow_violations, flow_setup_slack, flow_hold_slack), the second circuit fault and the datasheet. The extracted core is not yet the channel's leaf, so the channel, dnl and tuning rows are judged on the schematic (see `signoff/pending`).
 
 ## Commands
 
     make channel    # the channel bench at typical, with its table of intervals and codes
+    make layout     # the drawn core and the schematic that it is matched against
+    make crossings  # each block's shortest bench at the crossings outside CI (crossings page)
     make test       # the unit tests, then signoff run on every configuration in signoff/
 
-Both install the Python packages they use. `.ci/run` runs `make test` in a clean clone.
+`.ci/run` installs what they use and runs `make test` in a clean clone.
 
 ## Tools
 
@@ -71,51 +98,70 @@ Both install the Python packages they use. `.ci/run` runs `make test` in a clean
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`. |
 | ngspice 45 with d_cosim | all circuit simulation; the logic runs inside it under Icarus |
 | Icarus Verilog 13 | compiles the logic for d_cosim |
+| KLayout 0.30 | runs the layout script with the kit's PCells, and the kit's DRC deck |
+| Magic and netgen | extraction and LVS of the drawn core, through signoff |
 | Python 3 with numpy and pytest | the benches' post scripts (`measure/`) and their tests |
-| IHP SG13G2 under `$PDK_ROOT` | devices, wire-load capacitors, MIM capacitors |
+| IHP SG13G2 under `$PDK_ROOT` | devices, wire-load capacitors, MIM capacitors, PCells |
 
-Magic, netgen, KLayout and OpenROAD are named by the specification for the layout and the logic's flow, which are not built yet.
+OpenROAD is named by the specification for the logic's flow, which is not built yet.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: `kengro_frontend`, `kengro_bias`, `kengro_ring`, `kengro_latch`, `kengro_core`, `kengro_counter`, `kengro_seq`, and the top level `kengro` |
+| `layout/` | the script that draws the core, and the one that renders its picture |
 | `rtl/` | the logic, `kengro_ctrl` and `kengro_decode` |
 | `benches/` | ngspice decks, the bench SPAD model and the logic's d_cosim wrapper |
-| `measure/` | post scripts of the channel, dnl and edge benches |
+| `measure/` | post scripts of the channel, dnl, edge and tuning benches |
 | `tests/` | unit tests of `measure/`, and planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | block pages, the design review table and the notes on design failures |
+| `signoff/` | the configurations (`kengro` of kind models, `kengro_core` of kind analog), the locked limits, the pending list, and the crossings configuration outside CI |
+| `doc/` | block pages, the layout and crossings pages, the design review table and the notes on design failures |
 
 ## Transistors
 
-The channel holds 350 transistors, the budget that keeps the channel bench within its run time. MIM and wire-load capacitors are not counted.
+MIM and wire-load capacitors are not counted. The channel holds 393 transistors, over the 350 planned for the channel bench's run time, since the ring gained its stop keepers and charge return and the sequencer its run buffer. The drawn core adds twelve dummies.
 
 | Block | Transistors |
 |---|---|
 | kengro_frontend | 21 |
-| kengro_bias | 29 |
-| kengro_ring | 62 |
+| kengro_bias | 38 |
+| kengro_ring | 92 |
 | kengro_latch, 8 cells | 80 |
 | kengro_core, sample buffer and tap | 6 |
 | kengro_counter | 86 |
-| kengro_seq | 66 |
+| kengro_seq | 70 |
+
+## Power
+
+Block shares at typical against the budget of the architecture, each from the bench named. The power row itself (both supplies over a 256 ns frame with a 240 ns interval) is 420 uW from the channel bench.
+
+| Block | Budget | Measured | Bench |
+|---|---|---|---|
+| ring | 150 uW | 285 uW at 0.86 ns (code 32) | noise |
+| latch cells (phase buffers) | 50 uW | 62 uW | noise |
+| counter | 60 uW | 25 uW counting in bursts at 1 GHz | counter |
+| bias | 60 uW | 82 uW | bias |
+
+The ring and the bias are over their budgets and stand in the pending list. At the calibrated 1 ns the ring draws less than at code 32, and the channel as a whole stays below its 500 uW row.
 
 ## Runs
 
-Wall times on this 8-core machine, from the whole CI run below, in which the runs share the cores.
+Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone, in which the runs share the cores. For its first 20 minutes a separate channel run at the three corners shared the machine as well.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| channel | tt, slow, fast | 23 min, 9 min, 27 min |
-| dnl | 5 mismatch samples at each corner | 2.2 to 2.7 min |
-| edge | tt | 4.4 min |
-| modes | tt | 3.1 min |
-| counter | tt | 2.1 min |
-| noise | each corner | 35 to 44 s |
-| bias | tt | 30 s |
-| rearm | each corner, and again under the planted fault | 16 to 17 s |
+| channel | tt, slow, fast | 46 to 52 min |
+| edge | tt, slow, fast | 8.3 to 9.7 min |
+| carry | tt, slow, fast | 6.4 to 7.2 min |
+| dnl | 5 mismatch samples at each corner | 4.1 to 5.7 min |
+| modes | tt, slow, fast | 4.2 to 4.9 min |
+| counter | tt, slow, fast, and slow at 1.3 GHz | 2.9 to 3.6 min |
+| tuning | 4 crossings of each corner, typical, 5 samples at typical | 2.5 to 3.3 min |
+| bias | tt, slow, fast | 1.3 to 1.6 min |
+| noise | tt, slow, fast | 1.0 to 1.1 min |
+| rearm | tt, slow, fast, and again under the planted fault | under 0.5 min |
 | reset | once | under 1 s |
+| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 2.7 min in all |
 
-The whole of `.ci/run` on a clean clone took 28 min (1665 s), ending SIGNOFF OPEN with every failure on the pending list and both planted faults caught.
+The whole of `.ci/run` took 55 min (16:42 to 17:37), ending SIGNOFF OPEN on both configurations with every failure on the pending list and the three planted faults caught. That is over the 35 to 40 minutes of the plan and the specification's aim of 30, and the channel bench sets it: its three runs alone take about 50 minutes. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
