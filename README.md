@@ -147,21 +147,21 @@ The ring and the bias are over their budgets and stand in the pending list. At t
 
 ## Runs
 
-Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone, in which the runs share the cores. For its first 20 minutes a separate channel run at the three corners shared the machine as well.
+Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone, in which the runs share the cores. Only this section of the README has changed since that run.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| channel | tt, slow, fast | 46 to 52 min |
-| edge | tt, slow, fast | 8.3 to 9.7 min |
-| carry | tt, slow, fast | 6.4 to 7.2 min |
-| dnl | 5 mismatch samples at each corner | 4.1 to 5.7 min |
-| modes | tt, slow, fast | 4.2 to 4.9 min |
-| counter | tt, slow, fast, and slow at 1.3 GHz | 2.9 to 3.6 min |
-| tuning | 4 crossings of each corner, typical, 5 samples at typical | 2.5 to 3.3 min |
-| bias | tt, slow, fast | 1.3 to 1.6 min |
-| noise | tt, slow, fast | 1.0 to 1.1 min |
+| channel | tt, slow, fast | 39 to 44 min |
+| edge | tt, slow, fast | 7.1 to 8.3 min |
+| carry | tt, slow, fast | 5.2 to 6.5 min |
+| dnl | 5 mismatch samples at each corner | 3.2 to 4.1 min |
+| modes | tt, slow, fast | 2.5 to 3.7 min |
+| counter | tt, slow, fast, and slow at 1.3 GHz | 2.5 to 3.2 min |
+| tuning | 4 crossings of each corner, typical, 5 samples at typical | 2.3 to 3.1 min |
+| bias | tt, slow, fast | 1.1 to 1.2 min |
+| noise | tt, slow, fast | 0.5 to 0.9 min |
 | rearm | tt, slow, fast, and again under the planted fault | under 0.5 min |
 | reset | once | under 1 s |
-| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 2.7 min in all |
+| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 2.4 min in all |
 
-The whole of `.ci/run` took 55 min (16:42 to 17:37), ending SIGNOFF OPEN on both configurations with every failure on the pending list and the three planted faults caught. That is over the 35 to 40 minutes of the plan and the specification's aim of 30, and the channel bench sets it: its three runs alone take about 50 minutes. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
+The whole of `.ci/run` took 47 min, ending SIGNOFF OPEN on both configurations with every failure on the pending list and the three planted faults caught. That is over the 35 to 40 minutes of the plan and the specification's aim of 30, and the channel bench sets it: its three runs alone take about 44 minutes. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
