@@ -60,22 +60,23 @@ xit tap0 tapb vdd vss binv
 .control
 set num_threads=1
 option numdgt=9
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
 tran 5p 45n
 let half = vddc/2
 
-* period over q0 rises 4 to 7, phase k rising after q0 rise 4
+* skew on the ring phases, with the latches and their loads in place
+* A conversion latches a frozen ring, so the latch delays never enter a code.
 let ta = -1
 let tb = -1
-meas tran ta when v(q0)=$&half rise=4
-meas tran tb when v(q0)=$&half rise=7
-let period = (tb - ta)/3
+meas tran ta when v(xcore.p0)=$&half rise=10
+meas tran tb when v(xcore.p0)=$&half rise=16
+let period = (tb - ta)/6
 let lsb = period/8
 let skew = vector(8)
 let k = 1
 repeat 7
   let tk = -1
-  meas tran tk when v(q$&k)=$&half rise=1 td=$&ta
+  meas tran tk when v(xcore.p$&k)=$&half rise=1 td=$&ta
   let skew[k] = abs(tk - ta - k*lsb)/lsb
   let k = k + 1
 end

@@ -42,7 +42,7 @@ xkp1 out comp vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.
 xkn1 out comp vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xkp2 comp out vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xkn2 comp out vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-xlt out vss vdd qt tapbt vdd vss kengro_latch
+xlt out vss vdd qt tapbt tapt vdd vss kengro_latch
 xcw out vss cparasitic c=2.5f
 .nodeset v(xlt.x)=0
 
@@ -54,14 +54,14 @@ vrunn runn 0 pwl(0 {vdd} 1.5n {vdd} 1.56n 0 {tfreeze} 0 {tfreeze+60p} {vdd})
 xir rstn rst vdd vss binv
 xiu runn run vdd vss binv
 xring vbn vbp run rst p0 p1 p2 p3 p4 p5 p6 p7 vddr vss kengro_ring
-xl0 p0 vss vdd q0 tapb0 vddl vss kengro_latch
-xl1 p1 vss vdd q1 tapb1 vddl vss kengro_latch
-xl2 p2 vss vdd q2 tapb2 vddl vss kengro_latch
-xl3 p3 vss vdd q3 tapb3 vddl vss kengro_latch
-xl4 p4 vss vdd q4 tapb4 vddl vss kengro_latch
-xl5 p5 vss vdd q5 tapb5 vddl vss kengro_latch
-xl6 p6 vss vdd q6 tapb6 vddl vss kengro_latch
-xl7 p7 vss vdd q7 tapb7 vddl vss kengro_latch
+xl0 p0 vss vdd q0 tapb0 tap0 vddl vss kengro_latch
+xl1 p1 vss vdd q1 tapb1 tapd1 vddl vss kengro_latch
+xl2 p2 vss vdd q2 tapb2 tapd2 vddl vss kengro_latch
+xl3 p3 vss vdd q3 tapb3 tapd3 vddl vss kengro_latch
+xl4 p4 vss vdd q4 tapb4 tapd4 vddl vss kengro_latch
+xl5 p5 vss vdd q5 tapb5 tapd5 vddl vss kengro_latch
+xl6 p6 vss vdd q6 tapb6 tapd6 vddl vss kengro_latch
+xl7 p7 vss vdd q7 tapb7 tapd7 vddl vss kengro_latch
 xct tap0 vss cparasitic c=3f
 xit tap0 tapb vdd vss binv
 
