@@ -37,23 +37,23 @@ DEVICES = {
     "mcnf": ("nmos", 4.4, 0.13, 1),
     # latch cell: each two-finger device is a series pair of the schematic
     "mn12": ("nmos", 0.3, 0.13, 2),
-    "mp12": ("pmos", 0.4, 0.13, 2),
+    "mp12": ("pmos", 0.8, 0.13, 2),
     "mp3": ("pmos", 0.45, 0.3, 1),
     "mn3": ("nmos", 0.3, 0.3, 1),
     "mln": ("nmos", 0.3, 0.13, 2),
     "mlp": ("pmos", 0.6, 0.13, 2),
+    "mtp": ("pmos", 0.3, 0.13, 1),
+    "mtn": ("nmos", 0.15, 0.13, 1),
     # core
     "xsp": ("pmos", 1.0, 0.13, 1),
     "xsn": ("nmos", 0.5, 0.13, 1),
     "xtp": ("pmos", 2.0, 0.13, 1),
     "xtn": ("nmos", 1.0, 0.13, 1),
-    "xtap0p": ("pmos", 0.3, 0.13, 1),
-    "xtap0n": ("nmos", 0.15, 0.13, 1),
     # row-end dummies, each a finger like the one it stands beside
     "dkp": ("pmos", 0.15, 0.13, 1),
     "dkn": ("nmos", 0.15, 0.13, 1),
     "dsn": ("nmos", 0.15, 0.13, 1),
-    "dsp": ("pmos", 0.2, 0.13, 1),
+    "dsp": ("pmos", 0.4, 0.13, 1),
     "dcp": ("pmos", 0.3, 0.13, 1),
     "dp3": ("pmos", 0.45, 0.3, 1),
     "dn3": ("nmos", 0.3, 0.3, 1),
@@ -182,27 +182,33 @@ Y_VBP, Y_RUNB = Y_PS + 6.33, Y_PS + 6.87
 Y_VDD = Y_PH + 12.45
 Y_B4, Y_B5 = -0.55, -1.05
 Y_LATCH = -1.35
-Y_NS = -11.6
+Y_NS = -13.14
 Y_NF = Y_NS - 7.0
 Y_VBN, Y_RUN = Y_NS - 0.33, Y_NF - 0.33
 Y_VSS = Y_NF - 0.95
 TRACK_Y = {("T", 4): Y_T4, ("T", 5): Y_T5, ("B", 4): Y_B4, ("B", 5): Y_B5}
 
 # latch cell, right half of a stage, top of the cell at y = 0
-Y_SN, Y_SP, Y_P3, Y_N3 = -0.92, -1.84, -2.83, -3.75
-Y_CN = -4.32
+Y_SN, Y_SP = -0.92, -1.94
+Y_P3 = Y_SP - 0.99
+Y_TP = Y_P3 - 0.87     # tap inverter, on the tapb gate line between mp3 and mn3
+Y_TN = Y_TP - 0.92
+Y_N3 = Y_TN - 0.57
+Y_CN = Y_N3 - 0.57
 Y_CP = Y_CN - 1.22
 Y_PC = -0.3            # p contact
 X_PC = 1.23            # on the spine
 X_N1 = 0.42            # n1 bus
 X_TB = 0.85            # tapb riser
-Y_TB = -3.14           # tapb contact on the clocked gates
+Y_TB = Y_P3 - 0.285    # tapb contact on the gate line, between mp3 and the tap inverter
 X_FD = 0.26            # tapb-gated devices this far in from the boundary
 X_TC = 1.46 - X_FD     # tapb contact's column, on the feedback gates
 Y_SA = Y_CN - 0.38     # sample contact
 Y_SB = Y_CP - 0.4      # sampleb contact
 X_Q = 0.42             # q down to its port
 X_QP = 0.9             # q's port column, from the stage centre
+X_TJ = 1.0             # tap inverter's drains joined
+Y_TJ = Y_TP - 0.31     # tap0 leaves latch 0 here, between the rails
 LATCH_RAILS = {}       # supply rails, name: height
 
 # ring order along the row and the phase on the left of each stage
@@ -213,7 +219,7 @@ LEFT = {0: 0, 1: 5, 2: 6, 3: 3}
 # carry the same wiring; it runs up over the tails, or up along a stage boundary
 # from metal 4 below the rows, or down past the latches from metal 5.
 TRACK = {0: ("T", 5), 1: ("B", 4), 2: ("T", 4), 3: ("B", 5), 4: ("B", 4), 5: ("T", 5), 6: ("B", 5), 7: ("T", 4)}
-TRIM = {0: (0.0, 0.0), 1: (9.0, 5.8, 0.5), 2: (9.0, 0.46), 3: (0.0, 4.81), 4: (1.8, 2.84), 5: (10.8, 0.0), 6: (5.4, 0.0), 7: (3.6, 7.65)}
+TRIM = {0: (0.0, 0.0), 1: (9.0, 6.74, 0.5), 2: (9.0, 1.33), 3: (0.0, 5.93), 4: (1.8, 3.65), 5: (10.8, 0.41), 6: (5.4, 1.0), 7: (3.6, 8.54)}
 # and p1's track runs on past its load's input, where its branch is cut short
 EXTEND = {1: 0.8}
 RESET_PHASES = (1, 2, 3, 4)
@@ -235,9 +241,12 @@ def latch_cell():
 
     # schmitt trigger: n stack, p stack, their feedback devices
     sn = Device(cell, "mn12", X_B - 1.29, Y_SN)
-    sp = Device(cell, "mp12", X_B - 1.29, Y_SP)
+    sp = Device(cell, "mp12", X_B - 1.17, Y_SP)
     p3 = Device(cell, "mp3", X_B - 0.83 - X_FD, Y_P3)
     n3 = Device(cell, "mn3", X_B - 0.83 - X_FD, Y_N3)
+    # tap inverter, its supply strips in line with the feedback devices'
+    tp = Device(cell, "mtp", X_B - 0.66 - X_FD, Y_TP)
+    tn = Device(cell, "mtn", X_B - 0.72 - X_FD, Y_TN)
 
     # p input: bar over both n fingers, links down to the p fingers
     box(cell, POLY, sn.gates[0][0], Y_PC - 0.15, sn.gates[1][1], Y_PC + 0.15)
@@ -261,13 +270,13 @@ def latch_cell():
     via(cell, n3.strips[0], y_n3, 1, 2, tall=False)
     box(cell, M1, n3.strips[0] - 0.145, n3.y0 - 0.03, n3.strips[0] + 0.21, n3.y1 - 0.03)
 
-    # tapb gate spine through mp3, mn3 and the clocked inverter
+    # tapb gate spine through mp3, the tap inverter, mn3 and the clocked inverter
     cn = Device(cell, "mln", X_B - 1.29 - X_FD, Y_CN)
     cp = Device(cell, "mlp", X_B - 1.17 - X_FD, Y_CP)
     spine = (cn.gates[1][0], cp.gates[1][1])
-    box(cell, POLY, p3.gates[0][0], n3.poly[1], p3.gates[0][1], p3.poly[0])
-    box(cell, POLY, spine[0], cn.poly[1], spine[1], n3.poly[0])
-    box(cell, POLY, spine[0], cp.poly[1], spine[1], cn.poly[0])
+    box(cell, POLY, p3.gates[0][0], tp.poly[1], p3.gates[0][1], p3.poly[0])
+    for upper, lower in ((tp, tn), (tn, n3), (n3, cn), (cn, cp)):
+        box(cell, POLY, spine[0], lower.poly[1], spine[1], upper.poly[0])
     x_tc = X_TC
     contact(cell, x_tc, Y_TB, (0.29, 0.21))
     via(cell, X_TB, sp.y0 + 0.15, 1, 2)
@@ -276,6 +285,9 @@ def latch_cell():
     via(cell, X_TB, Y_TB, 2, 2)
     pad(cell, V1, X_TB, Y_TB, 0.19, 0.19)
     wire(cell, M1, [(X_TB - 0.05, Y_TB), (x_tc, Y_TB)], 0.21)
+
+    # tap: the two drains joined across the well edge
+    box(cell, M1, X_TJ - 0.11, tn.y1 - 0.05, X_TJ + 0.11, tp.y0 + 0.05)
 
     # clocked inverter: q between the stacks, sample and sampleb up to metal 4
     wire(cell, M1, [(cn.strips[0], cn.y0 + 0.1), (cn.strips[0], cp.y1 + 0.1)], 0.16)
@@ -304,7 +316,9 @@ def latch_cell():
 
     # supplies: each row's supply strip on the stage boundary (the tapb-gated rows'
     # reach it on metal 1), up to its metal 3 rail
-    for name, dev, dy in (("vss_sn", sn, 0), ("vdd_sp", sp, 0), ("vss_p3", p3, 0), ("vdd_n3", n3, -0.02), ("vss_cn", cn, 0.02), ("vdd_cp", cp, 0)):
+    rows = (("vss_sn", sn, 0), ("vdd_sp", sp, 0), ("vss_p3", p3, 0), ("vdd_tp", tp, 0), ("vss_tn", tn, 0),
+            ("vdd_n3", n3, -0.02), ("vss_cn", cn, 0.02), ("vdd_cp", cp, 0))
+    for name, dev, dy in rows:
         y = (dev.y0 + dev.y1) / 2 + dy
         LATCH_RAILS[name] = y
         via(cell, X_B, y, 1, 3, tall=False, inner=(0.21, 0.7) if name == "vss_sn" else (0.58, 0.25))
@@ -313,9 +327,7 @@ def latch_cell():
         if dev not in (sn, sp):
             box(cell, M1, dev.strips[-1] - 0.08, min(y - h / 2, dev.y0), X_B, max(y + h / 2, dev.y1))
 
-
-
-    box(cell, NWELL, 0, sp.y1 + 0.31, X_B, p3.y0 - 0.31)
+    box(cell, NWELL, 0, sp.y1 + 0.31, X_B, tp.y0 - 0.31)
     box(cell, NWELL, 0, cp.y1 + 0.31, X_B, cp.y0 - 0.31)
     return cell
 
@@ -488,13 +500,12 @@ def boundaries(top):
             via(top, x, Y_VSS, 1, 4)
         # the boundary between latches filled on metals 1 and 2 between the supply
         # pads, each gap split at the least spacing, so that little couples across;
-        # at the left end tapb0 leaves for the tap inverter on metal 1, and at both
-        # ends the dummies' ties take the gap below vss_sn
+        # at both ends the dummies' ties take the gap below vss_sn
         rails = sorted(LATCH_RAILS.items(), key=lambda kv: -kv[1])
         half = {M1: lambda n: 0.155 if n == "vdd_n3" else 0.165, M2: lambda n: 0.35 if n == "vss_sn" else 0.125}
         for layer, w, gap in ((M1, 0.16, 0.18), (M2, 0.2, 0.21)):
             for (na, ya), (nb, yb) in zip(rails, rails[1:]):
-                if layer == M1 and (k == 0 and na == "vss_p3" or k in (0, 4) and na == "vss_sn"):
+                if layer == M1 and k in (0, 4) and na == "vss_sn":
                     continue
                 y0, y1 = Y_LATCH + yb + half[layer](nb), Y_LATCH + ya - half[layer](na)
                 mid = round((y0 + y1) / 2 / 0.005) * 0.005
@@ -532,7 +543,7 @@ def row_ends(top):
             xs = d.strips[-1] if s < 0 else d.strips[0]
             box(top, M1, min(xs, xe) - 0.08, d.y0 + 0.02, max(xs, xe) + 0.08, d.y0 + 0.28)
         for name, y, above in (("dsn", Y_SN, True), ("dsp", Y_SP, True), ("dsn", Y_CN, False), ("dcp", Y_CP, False)):
-            pitch = 0.51 if name == "dcp" else 0.57
+            pitch = 0.51 if name in ("dsp", "dcp") else 0.57
             x0 = xe - pitch - 0.15 if s < 0 else xe - 0.15
             if not above:
                 x0 += s * X_FD
@@ -550,7 +561,7 @@ def taps(top, x, x_core):
     ptap = ly.create_cell("ptap1", "SG13_dev", {"w": 0.78e-6, "l": 0.78e-6})
     ties = []
     wells = ((Y_STP - 0.31, Y_VDD + 0.6, (Y_PR + 1.2, Y_PS + 3.0, Y_PH + 5.0)),
-             (Y_LATCH + Y_P3 - 0.31, Y_LATCH + Y_SP + 0.61, (Y_LATCH + (Y_P3 + Y_SP + 0.3) / 2,)),
+             (Y_LATCH + Y_TP - 0.31, Y_LATCH + Y_SP + 0.71, (Y_LATCH + (Y_TP + Y_SP + 0.4) / 2,)),
              (Y_LATCH + Y_CP - 0.31, Y_LATCH + Y_CP + 0.61, (Y_LATCH + Y_CP + 0.15,)))
     for y0, y1, ys in wells:
         box(top, NWELL, min(x - 0.9, x_core), y0, max(x + 0.9, x_core), y1)
@@ -678,7 +689,7 @@ def sample_buffer(top):
     # sample to sampleb to samplei, at the right end of the latch rows, its outputs up to
     # the latches' metal 4 lines between their rails
     a = X_AUX
-    y_g = Y_LATCH + Y_P3 - 0.31
+    y_g = Y_LATCH + Y_TP - 0.31
     sp = Device(top, "xsp", a, y_g + 0.32)
     tp = Device(top, "xtp", a + 1.3, y_g + 0.32)
     sn = Device(top, "xsn", a, y_g - 0.82)
@@ -712,29 +723,6 @@ def sample_buffer(top):
     wire(top, M4, [(x_si, y_si), (X_RIGHT - 0.5, y_si)])
 
 
-def tap_inverter(top):
-    # phase 0's tapb drives the counter's clock; drains on the outer side, so that
-    # tapb reaches the gate between the sources
-    y = Y_LATCH + Y_TB
-    a = X_LEFT - 1.65
-    p = Device(top, "xtap0p", a, y + 0.35)
-    n = Device(top, "xtap0n", a, y - 0.65)
-    gl, gr = min(p.gates[0][0], n.gates[0][0]), max(p.gates[0][1], n.gates[0][1])
-    box(top, POLY, gl, n.poly[1], gr, p.poly[0])
-    xg = p.strips[1] + 0.04
-    box(top, POLY, gl, y - 0.15, xg + 0.15, y + 0.15)
-    contact(top, xg, y)
-    wire(top, M1, [(xg, y), (at(0, X_TC), y)], 0.21)
-    box(top, NWELL, a - 0.5, y + 0.04, X_LEFT, Y_LATCH + Y_SP + 0.61)
-    box(top, PSD, a - 0.2, p.y0 - 0.2, a + 0.75, p.y1 + 0.05)
-    box(top, PSD, a - 0.2, p.y1, X_LEFT, Y_LATCH + Y_SP)
-    box(top, M1, p.strips[0] - 0.08, n.y0 + 0.02, p.strips[0] + 0.08, p.y1)
-    via(top, p.strips[0], y, 1, 2)
-    wire(top, M2, [(p.strips[0], y), (p.strips[0], Y_VSS - 0.8)])
-    label(top, M2, "tap0", p.strips[0], Y_VSS - 0.7)
-    return p, n
-
-
 def build():
     latch = latch_cell()
     half = half_cell()
@@ -752,17 +740,12 @@ def build():
     row_ends(top)
     shared_devices(top)
     sample_buffer(top)
-    p, n = tap_inverter(top)
 
     # supply straps and ties at both ends
     xl_vdd, xl_vss, xl_tap = X_LEFT - 4.0, X_LEFT - 4.6, X_LEFT - 2.9
     xr_tap, xr_vdd, xr_vss = X_RIGHT + 7.8, X_RIGHT + 8.8, X_RIGHT + 9.4
     straps(top, xl_vdd, xl_vss, taps(top, xl_tap, X_LEFT), xl_tap)
     straps(top, xr_vdd, xr_vss, taps(top, xr_tap, X_RIGHT), xr_tap)
-    for d, y_end, xs in ((p, Y_LATCH + (Y_P3 + Y_SP + 0.3) / 2, xl_vdd), (n, n.y0 - 0.81, xl_vss)):
-        box(top, M1, d.strips[1] - 0.08, min(y_end, d.y0), d.strips[1] + 0.08, max(y_end, d.y1))
-        wire(top, M1, [(d.strips[1], y_end), (xs, y_end)])
-        via(top, xs, y_end, 1, 2, tall=False)
 
     # horizontal lines across the core
     x0, x1 = xl_vss - 0.3, xr_vss + 0.3
@@ -795,6 +778,14 @@ def build():
         via(top, xq, y_q, 2, 4)
         wire(top, M4, [(xq, y_q), (xq, Y_VSS - 0.8)])
         label(top, M4, "q%d" % phase, xq, Y_VSS - 0.7)
+    # tap0 out of latch 0 on metal 4 to the left edge, the shortest way out; its
+    # metal 3 pad is kept low to clear the rails, its metal 2 pad narrow to clear n1
+    x_tap, y_tap = at(0, X_TJ), Y_LATCH + Y_TJ
+    via(top, x_tap, y_tap, 1, 2, tall=False)
+    via(top, x_tap, y_tap, 2, 4, tall=False, inner=(0.58, 0.25))
+    pad(top, M2, x_tap, y_tap, 0.38, 0.38)
+    wire(top, M4, [(x_tap, y_tap), (x0 + 0.3, y_tap)])
+    label(top, M4, "tap0", x0 + 0.4, y_tap)
     return top
 
 
