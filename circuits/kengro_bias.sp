@@ -4,7 +4,7 @@
 xref iref iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=64 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long thin-oxide units, moderately inverted, match to about 2%
 
 * base and binary weights, sunk from a long pmos diode
-xbase db iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=47 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 47 units, so code 63 carries 2.34 times code 0
+xbase db iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=44 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 44 units, so code 63 carries 2.43 times code 0 and the drawn ring spans 1 ns at every crossing
 xw0 d0 iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xw1 d1 iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xw2 d2 iref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -177,8 +177,9 @@ Y_KP = Y_STP + 0.55
 Y_PR = Y_KP + 0.51
 Y_T4, Y_T5 = Y_PR + 2.93, Y_PR + 3.43
 Y_PS = Y_T5 + 0.62
-Y_PH = Y_PS + 7.2
-Y_VBP, Y_RUNB = Y_PS + 6.33, Y_PS + 6.87
+Y_PH = Y_PS + 8.2
+Y_VBP, Y_RUNB = Y_PS + 6.33, Y_PS + 7.87
+Y_SH = Y_PS + 7.1                          # vdd between vbp and runb
 Y_VDD = Y_PH + 12.45
 Y_B4, Y_B5 = -0.55, -1.05
 Y_LATCH = -1.35
@@ -753,6 +754,9 @@ def build():
     for y in (Y_VBP, Y_VBN):
         wire(top, M3, [(x0 + 0.3, y), (X_AUX + 2.0, y)])
     wire(top, M3, [(X_LEFT - 0.5, Y_RUNB), (X_RUNB, Y_RUNB)])
+    # runb falls as run rises and would pull vbp down through the line beside it
+    wire(top, M3, [(xl_vdd, Y_SH), (X_RUNB - 0.4, Y_SH)])
+    via(top, xl_vdd, Y_SH, 2, 3, tall=False)
     wire(top, M3, [(X_LEFT - 0.5, Y_RB), (X_RUNB, Y_RB)])
     wire(top, M3, [(X_LEFT - 0.5, Y_RN), (X_RUN, Y_RN)])
     via(top, X_RUNB, Y_RB, 2, 3)

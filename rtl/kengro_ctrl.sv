@@ -3,12 +3,10 @@
 module kengro_ctrl #(
     // T = 640 (1 + s/2) - L, s the largest frequency step between adjacent codes
     // and L the reading lost to the start and stop latencies of a calibration run.
-    // Measured on the channel bench: L = -0.08 at tt (code 13), -0.14 at slow
-    // (code 40), -1.07 at fast (code 5), s = 1.64 % (tuning bench, fast, 0 C,
-    // 1.32 V), which give T = 645 to 646. T was set at 641 from the L of an
-    // earlier sequencer (2.1 at tt, 3.9 at slow); with it the channel bench
-    // reads an LSB of 125.0, 125.0 and 126.0 ps. The change to 645 is not run.
-    parameter int unsigned Threshold = 641
+    // Channel bench on the schematic core: L = -0.08 at tt, -0.14 at slow, -1.07
+    // at fast. Tuning bench on the drawn core: s = 1.72 % (fast, 0 C, 1.32 V).
+    // These give T = 645.6 to 646.6.
+    parameter int unsigned Threshold = 646
 ) (
     input  logic        clk,
     input  logic        rst_n,
