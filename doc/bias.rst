@@ -5,9 +5,9 @@ The bias block turns the 10 uA bench reference into the two ring bias voltages,
 the fixed sequencer bias and the two front-end currents. The starving current
 of a tail is
 
-    Itail = k x (47 + code)
+    Itail = k x (44 + code)
 
-so code 63 carries 2.34 times code 0 and the current step is 2.1% of the code 0
+so code 63 carries 2.43 times code 0 and the current step is 2.3% of the code 0
 current at code 0 and 0.9% at code 63. The scale k is set by the mirror ratios
 below, about 1.6 uA a unit for the NMOS tails at typical.
 
@@ -17,7 +17,7 @@ The reference current ends in a diode of 64 thin-oxide units (w = 0.5u,
 l = 10u), 156 nA each. The units are long so that they work in moderate
 inversion and match to about 2%, which keeps every DAC step positive over
 mismatch (note bias-dac-matching). The same unit, on the same gate line, forms
-a base of 47 units and binary weights of 1 to 32 units. The weights are single
+a base of 44 units and binary weights of 1 to 32 units. The weights are single
 instances with ``m``, which share one mismatch draw. Each weight is steered by a
 pair of switches with its code bit as the only gate signal: an NMOS switch
 passes it to the DAC node vpl when the bit is 1, and a PMOS switch passes it to
@@ -80,15 +80,15 @@ analysis for the DAC steps.
 =====================================  =======  =======  =======  ====
 Figure                                 tt       slow     fast     Unit
 =====================================  =======  =======  =======  ====
-NMOS tail current, code 0              75.2     75.9     75.8     uA
-NMOS tail current, code 63             163      161      164      uA
-PMOS tail current, code 0              84.8     88.5     85.5     uA
-PMOS tail current, code 63             148      147      150      uA
-smallest DAC step, of code 32          0.744    0.685    0.742    %
-largest DAC step, of code 32           1.23     1.21     1.23     %
-settling to 0.1%, worst step and load  31.3     49       31.1     ns
-63% time, worst large step             3.93     9.94     4.04     ns
-power at code 32, reference included   82.1     65.4     96.4     uW
+NMOS tail current, code 0              70.7     71.5     71.3     uA
+NMOS tail current, code 63             159      157      160      uA
+PMOS tail current, code 0              81.2     85.3     81.9     uA
+PMOS tail current, code 63             145      144      147      uA
+smallest DAC step, of code 32          0.771    0.708    0.769    %
+largest DAC step, of code 32           1.28     1.27     1.28     %
+settling to 0.1%, worst step and load  31.2     48.9     31.6     ns
+63% time, worst large step             3.97     10.0     4.09     ns
+power at code 32, reference included   80.4     63.9     94.3     uW
 quench current                         3.24     3.06     3.39     uA
 detector current                       2.17     2.05     2.26     uA
 =====================================  =======  =======  =======  ====

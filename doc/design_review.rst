@@ -100,8 +100,8 @@ The plan was read against the specification before design work, by working concr
    * - 12
      - The first cut's tails carried 7.2 times the DAC current and never limited the slew, so codes 0 to 63 spanned 0.90 to 1.19 ns at typical, 0.67 to 0.95 ns at fast and about 1.55 to 1.9 ns at slow, and no code gave 1 ns at slow or fast.
      - fatal
-     - Inputs strong against the tail at 1.08 V and ss, short tails and run switches, keepers at minimum width, a DAC of 47 base units and 63 in weights, and vbn and vbp copied by long mirrors from references at the tails' length (notes ring-tuning-start, bias-narrow-width, bias-pmos-drain-voltage).
-     - tuning bench: tuning_code63, tuning_code0, tuning_step, tuning_monotonic, ring_floor at every corner and crossing, ring_floor_typical, tuning_step_mismatch over 5 samples.
+     - Inputs strong against the tail at 1.08 V and ss, short tails and run switches, keepers at minimum width, a DAC of 44 base units and 63 in weights that places the range for the drawn ring, and vbn and vbp copied by long mirrors from references at the tails' length (notes ring-tuning-start, bias-narrow-width, bias-pmos-drain-voltage, layout-ring-speed).
+     - tuning bench on the extracted core: tuning_code63, tuning_code0, tuning_step, tuning_monotonic, ring_floor at every corner and crossing, ring_floor_typical, tuning_step_mismatch over 5 samples.
    * - 13
      - The sequencer's delays, starved from vbn, would shorten at slow, where the search raises vbn furthest and the keepers and the counter's ripple are slowest.
      - serious
@@ -115,12 +115,12 @@ The plan was read against the specification before design work, by working concr
    * - 15
      - A threshold built on a two-stop LSB leaves the LSB up to 3.3% off at a corner, because it knows the calibration reading's loss L only to about 4 codes.
      - serious
-     - L is measured in the channel bench from the tap0 period across the calibration window (-0.08, -0.14 and -1.07 at tt, slow and fast), and the search threshold T = 640 (1 + s/2) - L is a parameter of the logic with the three L beside it. The rule now gives 645 to 646; T is still 641, set from an earlier sequencer's L, and the LSB reads 125.0 to 126.0 ps with it.
+     - L is measured in the channel bench from the tap0 period across the calibration window (-0.08, -0.14 and -1.07 at tt, slow and fast), and the search threshold T = 640 (1 + s/2) - L is a parameter of the logic with the three L beside it. With the largest step of the drawn ring, s = 1.71%, the rule gives 645.5 to 646.5, and T is 646.
      - channel bench: cal_reading, loss_lsb and the searched code at every corner; lsb at every corner.
    * - 16
      - Model and transistors whose searches end one code apart differ by a whole step, up to 2.5% near code 0 at fast.
      - serious
-     - Steps of at most 1.8% over the codes at every crossing (largest 1.64%); the model and its agreement bench are not built yet.
+     - Steps of at most 1.8% over the codes at every crossing (largest 1.71% on the extracted core); the model and its agreement bench are not built yet.
      - tuning_step rows; the agreement bench is not built yet.
    * - 17
      - At slow every stop after calibration strobed with valid low, so photons were lost.
@@ -151,12 +151,12 @@ The plan was read against the specification before design work, by working concr
      - Five samples at typical gave a fine DNL of 0.10 to 0.16 LSB with adjacent codes alternating in sign, which points at the true and complement halves.
      - minor
      - The figure came mostly from the latch cells: with the latches held open, their delay from phase to q differed by up to 130 ps between cells at slow, and a conversion never sees that delay because the latches sample a frozen ring. The dnl bench now takes the transitions from the ring's phase pairs with the latch cells in place as load (note dnl-latch-delay). The halves are drawn alike in the layout.
-     - fine_dnl, 5 samples a corner, on the schematic; the extracted core is not yet the channel's leaf.
+     - fine_dnl, 5 samples a corner, on the extracted core.
    * - 24
      - The first period after run rises was about 5% long and bent the short intervals by almost 1 LSB against the end-point line.
      - serious
-     - The pending stage's tails draw gate charge from vbn and vbp when they turn on from cut-off; a replica of half a tail on each line hands most of it back (note ring-start-kick). run was also driven too weakly to start the ring cleanly at slow; it is now buffered (note sequencer-run-drive).
-     - tuning bench: start_bend_lsb at every corner and crossing; conversion at every corner.
+     - The pending stage's tails draw gate charge from vbn and vbp when they turn on from cut-off; a replica of half a tail on each line hands most of it back (note ring-start-kick). run was also driven too weakly to start the ring cleanly at slow; it is now buffered (note sequencer-run-drive). On the drawn core, vbp ran beside runb and the first period came out up to 16% short; a vdd line now runs between them (note layout-bias-run-coupling).
+     - tuning bench on the extracted core: start_bend_lsb at every corner and crossing (at most 0.80 LSB); conversion at every corner.
    * - 23
      - Three channel runs, three agreement runs, 15 dnl samples and 12 tuning runs put CI past its 30-minute aim.
      - minor

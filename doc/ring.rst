@@ -87,9 +87,10 @@ Core
 ----
 kengro_core holds the ring, one latch cell on every phase (cell k on p(k))
 and a two-inverter sample buffer that makes sample and sampleb once for all
-cells. One inverter on tapb0 makes tap0, which clocks the counter, and each
-of tapb1 to tapb7 carries a 0.6 fF load in place of that inverter's gate, so
-every Schmitt output sees the same load.
+cells. Every latch cell ends in an inverter on its tapb, so every Schmitt
+output sees the same load, and only the inverter of phase 0 leaves the cell
+as tap0, which clocks the counter. The core is drawn (see the page on the
+drawn core), and every bench that holds it simulates its extracted netlist.
 
 Tuning range
 ------------
@@ -102,30 +103,32 @@ once with the tails fully on.
 Process    Temp   Supply  Code 0    Code 63    Largest   Floor     Start bend  First period
            (C)    (V)     (ns)      (ns)       step (%)  (ns)      (LSB)       stretch (%)
 =========  =====  ======  ========  =========  ========  ========  ==========  ============
-fast       0      1.08    1.150     0.713      1.38      0.390     0.29        0.8
-fast       0      1.32    1.081     0.613      1.64      0.267     0.32        -3.4
-fast       85     1.08    1.121     0.704      1.36      0.394     0.32        -4.3
-fast       85     1.32    1.070     0.617      1.60      0.282     0.84        -8.3
-slow       0      1.08    1.312     0.918      1.05      0.622     0.76        4.7
-slow       0      1.32    1.114     0.712      1.25      0.392     0.51        2.9
-slow       85     1.08    1.329     0.927      1.07      0.627     0.33        -3.7
-slow       85     1.32    1.156     0.739      1.26      0.416     0.18        -3.6
-tt         0      1.08    1.242     0.811      1.23      0.493     0.51        3.0
-tt         0      1.32    1.112     0.666      1.45      0.326     0.23        -0.7
-tt         85     1.08    1.226     0.806      1.22      0.495     0.19        -3.8
-tt         85     1.32    1.122     0.678      1.45      0.343     0.42        -4.9
-tt         27     1.2     1.162     0.725      1.35      0.396     0.24        -1.4
+fast       0      1.08    1.173     0.719      1.45      0.388     0.31        3.1
+fast       0      1.32    1.079     0.608      1.71      0.265     0.13        -0.4
+fast       85     1.08    1.143     0.710      1.42      0.391     0.15        -2.6
+fast       85     1.32    1.071     0.613      1.66      0.279     0.60        -5.2
+slow       0      1.08    1.341     0.925      1.13      0.618     0.80        7.0
+slow       0      1.32    1.114     0.709      1.28      0.385     0.66        6.1
+slow       85     1.08    1.360     0.932      1.12      0.621     0.40        -3.4
+slow       85     1.32    1.161     0.737      1.31      0.409     0.18        -1.7
+tt         0      1.08    1.271     0.818      1.29      0.490     0.55        5.2
+tt         0      1.32    1.114     0.663      1.51      0.322     0.31        2.9
+tt         85     1.08    1.254     0.813      1.29      0.492     0.16        -2.8
+tt         85     1.32    1.127     0.675      1.49      0.338     0.21        -2.1
+tt         27     1.2     1.178     0.727      1.41      0.391     0.29        2.8
 =========  =====  ======  ========  =========  ========  ========  ==========  ============
 
-Every step is positive at every crossing. Code 63 is at most 0.927 ns (slow,
-85 C, 1.08 V) against the 0.95 ns bound and code 0 at least 1.070 ns (fast,
+Every step is positive at every crossing. Code 63 is at most 0.932 ns (slow,
+85 C, 1.08 V) against the 0.95 ns bound and code 0 at least 1.071 ns (fast,
 85 C, 1.32 V) against 1.05 ns, so the range clears both ends by about 2% only.
 That margin is set by physics rather than by sizing. A 1.05 to 0.95 ns window
-has to hold at every crossing while the floor moves from 0.27 to 0.63 ns, and a
+has to hold at every crossing while the floor moves from 0.26 to 0.62 ns, and a
 wider current range would make the largest step at code 0 grow past 1.8%. The
-largest step is 1.64% (fast, 0 C, 1.32 V), 9% inside the bound. Over 5 mismatch
-samples at typical the largest step is 1.21 to 1.44% and every sample is
-monotonic.
+largest step is 1.71% (fast, 0 C, 1.32 V), 5% inside the bound. The drawn ring
+is faster than its schematic, and the DAC's base of 44 units places the range
+for it (note layout-ring-speed). Over 5 mismatch samples at typical, on the
+schematic core with the earlier base of 47 units, the largest step was 1.21 to
+1.44% and every sample was monotonic.
 
 Mismatch moves the whole range as well. Over the same 5 samples code 0 lies
 between 1.064 and 1.260 ns at typical, mostly from the DAC's reference and
@@ -137,11 +140,12 @@ and this spread stands in the pending list. Start bend is the largest change of 
 the line through the later edges, from the third transition on, and the first
 period stretch is the first whole period against the mean.
 
-Run: ``signoff sim signoff/kengro.toml tuning --corner tt,slow,fast``, which
-takes each corner's process at the four crossings of supply and temperature
-that the tuning rows name, each corner on its own, and 5 mismatch samples at
-each corner. All are schematic runs with the estimated phase wire of 2.5 fF,
-and run driven through the sequencer's output stage.
+Run: ``signoff sim --samples 0 signoff/kengro.toml tuning --corner
+tt,slow,fast``, which takes each corner's process at the four crossings of
+supply and temperature that the tuning rows name, and each corner on its own,
+on the extracted core. The mismatch figures above come from the same bench
+with 5 samples, on the ring and latch schematics with their estimated wire
+loads and the earlier base of 47 units.
 
 Fine DNL
 --------

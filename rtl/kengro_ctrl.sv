@@ -4,8 +4,8 @@ module kengro_ctrl #(
     // T = 640 (1 + s/2) - L, s the largest frequency step between adjacent codes
     // and L the reading lost to the start and stop latencies of a calibration run.
     // Channel bench on the schematic core: L = -0.08 at tt, -0.14 at slow, -1.07
-    // at fast. Tuning bench on the drawn core: s = 1.72 % (fast, 0 C, 1.32 V).
-    // These give T = 645.6 to 646.6.
+    // at fast. Tuning bench on the drawn core: s = 1.71 % (fast, 0 C, 1.32 V).
+    // These give T = 645.5 to 646.5.
     parameter int unsigned Threshold = 646
 ) (
     input  logic        clk,

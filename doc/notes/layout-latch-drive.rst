@@ -41,9 +41,17 @@ slowest. The row measures every q from q0, so the tap inverter's load on latch
 
 Fix
 ---
-Open. Ports beside the latch rows instead of at the bottom edge would shorten
-the q wires, and the tap inverter could stand closer to latch 0, but neither
-removes the tap inverter's gate from tapb0. A stand-in load on tapb1 to tapb7
-to match tapb0 would slow every latch further at the slow corner. The latch
-needs wider devices, or tapb0 a buffer before the tap inverter, in the latch
-and core schematics.
+Every latch cell now holds its own tap inverter, so the eight tapb nodes carry
+the same load (1.51 to 1.54 fF of wire on the redrawn cell), and the two pmos
+of the Schmitt stack that the phase drives are 0.4 um wide instead of 0.2 um.
+Only the tap of phase 0 leaves the cell. In a scratch copy of the slow core
+deck on the first extracted core, with these devices edited into the
+netlist, tapb0 reached 1.13 V and tap0 swung rail to rail at 1.03 ns; the ring
+ran 2.5% slower at typical from the larger latch input. The redrawn cell gives
+the swings in the note layout-tap0-port.
+
+The row now measures the skew on the ring phases p0 to p7 with the latch cells
+in place, as the dnl bench does, because a conversion latches a frozen ring
+and the latch delays never enter a code (note dnl-latch-delay). On the
+redrawn core it reads 0.022 to 0.025 LSB at tt, slow and fast (``signoff run
+signoff/kengro_core.toml``, extracted layout).

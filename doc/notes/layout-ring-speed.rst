@@ -25,7 +25,12 @@ the difference.
 
 Fix
 ---
-Open. The layout could add a matched load to every phase, but the tuning range
-was sized on the schematic with pre_layout=1, and which of the two models the
-gate capacitance of the drawn devices correctly is a question for the
-extraction, not for the drawing. The extracted figures stand as they are.
+The extracted figures stand, and the tuning range was moved to the drawn
+ring. A copy of the extracted core with the redrawn latch devices edited in
+gave code 0 at 1.0225 ns at fast, 85 C, 1.32 V, and code 63 at 0.919 ns at
+slow, 85 C, 1.08 V (tuning bench at the 12 crossings). A fit of a + b/I to its
+ten codes at each crossing (within 0.7%) showed that a uniform cut of the DAC
+current cannot meet both ends, because the drawn ring is faster by more at
+fast and code 0 than at slow and code 63. A smaller base widens the range
+instead: with 44 base units in place of 47, the same netlist gave code 0 at
+1.072 ns at worst, code 63 at 0.928 ns at worst and a largest step of 1.72%.
