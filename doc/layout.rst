@@ -45,7 +45,9 @@ The tails and run switches of each stage are centred on the stage: the p tail
 (12 um) and the header (24 um) above the rows, the n tail (6 um) and the
 footer (12 um) below the latch cells. The node an reaches the n tail on metal
 2 along the stage centre. The reset devices of p1 to p4 sit beside the n
-inputs, with rst on metal 3. The run and runbb inverters and the replica tails
+inputs, with rst on metal 3. A vdd line of metal 3 runs between the vbp and
+runb lines, because runb falls as run rises and would pull vbp down through
+the line beside it. The run and runbb inverters and the replica tails
 are placed right of the stages and the sample buffer right of the latch rows.
 Well and substrate taps sit at both ends of the core, with metal 2 supply
 straps.
@@ -108,19 +110,19 @@ vdd is mostly the n-well under the tracks above the p inputs.
 =====  =====  =====  =====  =============  =====
 Phase  Total  vss    vdd    other phases   other
 =====  =====  =====  =====  =============  =====
-p0     4.92   1.09   1.07   1.64           1.13
+p0     4.92   1.09   1.07   1.64           1.12
 p1     4.86   1.25   0.63   1.65           1.32
-p2     4.85   0.98   1.05   1.69           1.13
-p3     4.86   1.47   0.61   1.57           1.21
-p4     4.86   1.25   0.56   1.74           1.31
+p2     4.85   0.98   1.05   1.69           1.12
+p3     4.86   1.47   0.60   1.57           1.21
+p4     4.86   1.25   0.56   1.74           1.30
 p5     4.86   0.93   0.97   1.80           1.16
 p6     4.86   1.41   0.55   1.77           1.13
-p7     4.86   0.96   1.10   1.59           1.22
+p7     4.86   0.95   1.13   1.59           1.19
 =====  =====  =====  =====  =============  =====
 
 p0, at the left end with a track of two pitches, carries the most with no trim
-at all. The other seven are trimmed to 4.855 fF within 0.005 fF, which leaves
-p0 0.07 fF (1.4%) above them. The trims were set again for the present latch
+at all. The other seven are trimmed to 4.854 to 4.861 fF, which leaves p0 at
+most 0.07 fF (1.4%) above them. The trims were set again for the present latch
 cell, and p5 and p6 now carry short branches too.
 
 Every phase carries about twice the 2.5 fF that the schematic estimates. Most
@@ -173,9 +175,7 @@ of p0. A port at the bottom edge left tap0 short of the rail at the slow corner
 Results
 -------
 The checks come from ``signoff run -j 2 signoff/kengro_core.toml`` on the
-extracted layout. Every check passed. The run still ended in SIGNOFF FAIL,
-because the pending list kept an open row for core_skew under which nothing
-failed any more.
+extracted layout, which ended in SIGNOFF PASS.
 
 =================================  ===============================================
 Figure                             Value
@@ -183,10 +183,10 @@ Figure                             Value
 DRC, kit KLayout deck              0 violations (antenna and density not run)
 LVS, Magic and netgen              match
 planted fault input_track_offset   caught by LVS
-area (bounding box)                29.3 x 51.0 um, 1493 um2
+area (bounding box)                29.3 x 52.0 um, 1523 um2
 transistors, extracted             221
 core_skew at tt, slow, fast        0.025, 0.022, 0.024 LSB (limit 0.15)
-period at tt, slow, fast           0.843, 1.032, 0.728 ns
+period at tt, slow, fast           0.860, 1.048, 0.746 ns
 =================================  ===============================================
 
 The extracted netlist holds the 192 transistors of the schematic, the twelve
@@ -206,53 +206,50 @@ Latch drive at the slow corner
 ------------------------------
 A copy of the slow deck of that run (ss, 1.08 V, 0 C, wcs passives), run with
 the start-up file that signoff writes, measured the latch nodes between 30 and
-45 ns, with the ring at 1.032 ns:
+45 ns, with the ring at 1.048 ns:
 
 ==========  ==========  ==========
 Node        Least (V)   Most (V)
 ==========  ==========  ==========
-tapb0       -0.030      1.140
+tapb0       -0.029      1.141
 tapb1       -0.047      1.153
-tap0        -0.016      1.060
-q0          -0.007      0.695
+tap0        -0.016      1.065
+q0          -0.007      0.703
 ==========  ==========  ==========
 
 tapb0 swings to the rail like the other phases' tapb, and tap0 comes within
-20 mV of the 1.08 V supply. With the latches open, q follows a 1 GHz ring only
-to 0.69 V at this corner, 0.65 V on the schematic with its estimated loads in
+15 mV of the 1.08 V supply. With the latches open, q follows a 1 GHz ring only
+to 0.70 V at this corner, 0.66 V on the schematic with its estimated loads in
 the same deck. The latches sample a static ring, so this does not reach a code.
 
 Tuning range on the extracted core
 ----------------------------------
-The channel's configuration still lists the ring and latch schematics, so
-its rows are judged without the drawn core. A copy of
-``signoff/kengro.toml`` that lists kengro_core with its layout key in place of
-kengro_ring and kengro_latch ran the tuning bench on the extracted core
-(``signoff sim -j 2 --samples 0 <copy> tuning --corner tt``), and the same
-command with ``--schematic`` on the schematic for the match, which has no wire
-loads. The column "schematic" is the committed configuration with the ring and
-latch schematics and their estimated wire loads (``signoff sim -j 2 --samples
-0 signoff/kengro.toml tuning --corner tt``). All three runs leave out the
-mismatch row. Periods are in ns, and the crossings are those of the rows at
-typical.
+The channel's configuration lists the drawn core with its layout key, so the
+tuning bench runs on the extracted core (``signoff sim -j 2 --samples 0
+signoff/kengro.toml tuning --corner tt``). The same command with
+``--schematic`` runs the schematic for the match, which has no wire loads. The
+column "schematic" comes from a copy of the configuration without the drawn
+core, on the ring and latch schematics with their estimated wire loads. All
+three runs leave out the mismatch row. Periods are in ns, and the crossings are
+those of the rows at typical.
 
 ================================  =========  =========  =============  =============
 Figure                            extracted  schematic  no wire loads  row
 ================================  =========  =========  =============  =============
-code 0, 1.2 V, 27 C               1.129      1.201      1.005
-code 63, 1.2 V, 27 C              0.717      0.745      0.631
+code 0, 1.2 V, 27 C               1.178      1.254      1.048
+code 63, 1.2 V, 27 C              0.727      0.755      0.639
 floor, 1.2 V, 27 C                0.391      0.404      0.347          at most 0.40
-code 0, least of the crossings    1.064      1.151      0.960          at least 1.05
-code 63, most of the crossings    0.809      0.831      0.708          at most 0.95
+code 0, least of the crossings    1.114      1.205      1.004          at least 1.05
+code 63, most of the crossings    0.818      0.841      0.715          at most 0.95
 floor, most of the crossings      0.492      0.506      0.434          at most 0.65
-largest step (%)                  1.38       1.46       1.44           at most 1.8
+largest step (%)                  1.51       1.59       1.57           at most 1.8
 ================================  =========  =========  =============  =============
 
 The least code 0 lies at 1.32 V and 0 C in all three. On the extracted core
-every row is met, code 0 by 1.3% only. The schematic misses the typical floor
-(0.404 ns), and without wire loads code 0 falls below the row. The drawn ring
-runs 3 to 6% faster than its schematic, although each phase carries about
-twice the estimated wire (note layout-ring-speed).
+every row is met. The schematic misses the typical floor (0.404 ns), and
+without wire loads code 0 falls below the row. The drawn ring runs 3 to 6%
+faster than its schematic, although each phase carries about twice the
+estimated wire (note layout-ring-speed).
 
 Known shortfalls
 ----------------
@@ -265,8 +262,8 @@ Known shortfalls
 * Each n1 carries about 2.2 fF against the 1.8 fF estimate, about 1.0 fF of it
   to the stage's tail node beside it, and each tapb 1.52 fF against 1.4 fF.
   tapb still swings fully at the slow corner.
-* With the latches open, q follows the ring at 1 GHz only to 0.69 V at the
+* With the latches open, q follows the ring at 1 GHz only to 0.70 V at the
   slow corner. The latches sample a static ring, so no code depends on it.
-* Not run on the extracted core: the channel bench, the dnl bench, the tuning
-  bench at the slow and fast corners, and the mismatch rows. The kit deck's
-  antenna and density rules were not run.
+* The channel and dnl benches, the tuning bench at the slow and fast corners
+  and the mismatch rows were not run on this drawing for the figures of this
+  page. The kit deck's antenna and density rules were not run.
