@@ -54,7 +54,7 @@ test: pytest signoff
 # each block's shortest bench at the crossings the locked corners leave out,
 # one bench and corner a run; the figures are recorded in the crossings page
 CROSS_BENCHES := rearm bias noise counter modes
-crossings: setup rtl
+crossings: setup rtl layout
 	mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do \
 		case $$bench in rearm) at="--at vex=3.0"; slow="";; counter) at=""; slow="--at fclk=1.3e9";; *) at=""; slow="";; esac; \

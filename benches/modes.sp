@@ -1,4 +1,7 @@
 kengro modes: gating, enable and stop orderings that must not start or lose a conversion
+* A shunt of 1 pS on every node lets the operating point converge at slow on
+* the extracted core.
+.option rshunt=1e12
 .include $ROOT/circuits/kengro_core.sp
 .include $ROOT/circuits/kengro.sp
 .include $ROOT/benches/spad.sp

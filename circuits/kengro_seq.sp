@@ -81,7 +81,7 @@ xmrsn rst valid vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 xmd1p ramp1 stopped vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ wide, the chain unwinds through the three precharges
 xmd1n ramp1 stopped foot1 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmd1s foot1 vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 5 uA
-xcd1 ramp1 vss cap_cmim w=2.7u l=2.7u $ sample 2.8 ns after the freeze at slow, past the keepers with 30% to spare
+xcd1 ramp1 vss cap_cmim w=3.25u l=3.25u $ sample after the drawn core's phase buffers resolve at slow, with 30% to spare
 xma1p settled ramp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xma1n settled ramp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
@@ -89,7 +89,7 @@ xma1n settled ramp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1
 xmd2p ramp2 settled vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmd2n ramp2 settled foot2 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmd2s foot2 vseq vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcd2 ramp2 vss cap_cmim w=1.85u l=1.85u $ strobe after a late count edge and 1.3 times the full ripple at slow
+xcd2 ramp2 vss cap_cmim w=1.2u l=1.2u $ strobe after a late count edge and 1.3 times the full ripple at slow, counted from the freeze
 xma2p strobe ramp2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xma2n strobe ramp2 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 

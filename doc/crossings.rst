@@ -23,6 +23,11 @@ CI, so it is not repeated here. Nothing in this page is a sign-off, and none of
 these runs is part of CI. The limits named are those of the rows that the
 bench carries at the locked corners.
 
+The results below were taken before the drawn core became the channel's leaf,
+with the ring and latch schematics, the earlier latch cell and a DAC base of
+47 units, and have not been run again since. ``make crossings`` now runs the
+modes bench on the extracted core.
+
 Results
 -------
 ===================================  ==========  ==========  ==========  ==========  ======================

@@ -39,7 +39,7 @@ On enable the logic gates the SPAD, raises cal_mode and issues clear, then searc
 
 The search ends 39 reference periods after the first edge, so cal_done follows enable by 780 to 800 ns. Laser stops keep arriving through the search, and the sequencer ignores them while cal_mode is high.
 
-The threshold is the module parameter ``Threshold``, T = 640 (1 + s/2) − L, where s is the largest frequency step between adjacent codes and L the reading lost to the start and stop latencies of a calibration run. The channel bench measures L at each corner from the tap0 period across the 80 ns window, at the code nearest 1 GHz: -0.08 at typical (code 13), -0.14 at slow (code 40) and -1.07 at fast (code 5), since the sequencer's run buffer shortened the start latency. The largest step is s = 1.64 % (tuning bench, fast, 0 C, 1.32 V), so the rule gives T = 645 to 646. T is still 641, the value set from the L of the earlier sequencer (2.1 at typical, 3.9 at slow), and with it the search ends on codes 13, 40 and 4 and the channel bench reads an LSB of 125.0, 125.0 and 126.0 ps (run ``signoff sim signoff/kengro.toml channel --corner tt,slow,fast``, schematic). A channel run with T = 645 has not been made.
+The threshold is the module parameter ``Threshold``, T = 640 (1 + s/2) − L, where s is the largest frequency step between adjacent codes and L the reading lost to the start and stop latencies of a calibration run. The channel bench measures L at each corner from the tap0 period across the 80 ns window, at the step whose period lies nearest 1 ns: on the drawn core 0.16 at typical (code 14), 0.02 at slow (code 42) and -0.48 at fast (code 4). The largest step of the drawn ring is s = 1.71 % (tuning bench, fast, 0 C, 1.32 V), so the rule gives T = 645.3 to 645.9, and T is 646. With it the search ends on codes 15, 43 and 5 with readings of 646, 643 and 645, and the channel bench reads an LSB of 124.0, 124.5 and 124.0 ps (run ``signoff sim signoff/kengro.toml channel --corner tt,slow,fast``, extracted core).
 
 A step decides on the capture register one period after cal_stop, without the synchroniser. This is a timing exception: the strobe of a calibration run follows cal_stop by at most the dead time (below 8 ns), so the capture is stable 12 ns before the reference edge that reads it. The step also compares the capture toggle with its value at cal_start to see that a strobe came. The last step's toggle still reaches the synchroniser after the search has ended, and the recorded cal_mode keeps it from being taken as a conversion.
 

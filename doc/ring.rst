@@ -155,14 +155,14 @@ pair. The dnl bench trims the DAC code to the longest period at or above 1 ns,
 runs the core with its latch cells in place and takes the transition of code
 k as the mean of p(k) rising and p(k+4) falling through vdd/2, over 20
 periods (note dnl-latch-delay). Run: ``signoff sim signoff/kengro.toml dnl
---corner tt,slow,fast``, 5 mismatch samples a corner, schematic.
+--corner tt,slow,fast``, 5 mismatch samples a corner, extracted core.
 
 =======  ====================
 Corner   DNL over 5 samples
 =======  ====================
-tt       0.032 to 0.067 LSB
-slow     0.018 to 0.044 LSB
-fast     0.039 to 0.080 LSB
+tt       0.038 to 0.046 LSB
+slow     0.018 to 0.040 LSB
+fast     0.038 to 0.073 LSB
 =======  ====================
 
 Figures not given here were not run.

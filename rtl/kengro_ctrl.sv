@@ -3,9 +3,9 @@
 module kengro_ctrl #(
     // T = 640 (1 + s/2) - L, s the largest frequency step between adjacent codes
     // and L the reading lost to the start and stop latencies of a calibration run.
-    // Channel bench on the schematic core: L = -0.08 at tt, -0.14 at slow, -1.07
-    // at fast. Tuning bench on the drawn core: s = 1.71 % (fast, 0 C, 1.32 V).
-    // These give T = 645.5 to 646.5.
+    // On the drawn core the channel bench gives L = 0.16 at tt (code 14), 0.02 at
+    // slow (code 42) and -0.48 at fast (code 4), and the tuning bench s = 1.71 %
+    // (fast, 0 C, 1.32 V), so T = 645.3 to 645.9.
     parameter int unsigned Threshold = 646
 ) (
     input  logic        clk,

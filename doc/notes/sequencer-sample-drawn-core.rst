@@ -1,0 +1,27 @@
+Sequencer: sample too early for the drawn core at slow
+======================================================
+
+What failed
+-----------
+With the drawn core as the channel's leaf, the edge bench read a
+sample_margin of 5.4% at slow against at least 30% (``signoff sim
+signoff/kengro.toml edge --corner slow``, extracted core). The slowest
+phase-buffer resolution after the freeze had grown from 1.65 ns on the ring and
+latch schematics to 2.43 ns, while the freeze to sample stayed at 2.56 ns.
+
+Cause
+-----
+On the drawn core each phase carries 4.9 fF of wire against the 2.5 fF that
+the ring schematic estimated, so the stop keepers resolve a frozen stage more
+slowly, and the latch's pmos stack is twice as wide as before, which raises
+the Schmitt trigger's rising threshold. The two were not separated.
+
+Fix
+---
+The settle capacitor grew from 2.7 um to 3.25 um square, and the sample window
+capacitor shrank from 1.85 um to 1.2 um square, so that most of the added
+settle time comes out of the window and the dead time stays under 8 ns. The
+window still ends well after the counter's ripple (carry bench). With 3.4 um
+and 1.2 um the edge bench gave a sample_margin of 44% and a dead time of
+7.81 ns at slow; 3.25 um trades some of that margin for dead time (figures in
+the sequencer page, from the closing CI run).

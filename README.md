@@ -120,15 +120,15 @@ OpenROAD is named by the specification for the logic's flow, which is not built 
 
 ## Transistors
 
-MIM and wire-load capacitors are not counted. The channel holds 393 transistors, over the 350 planned for the channel bench's run time, since the ring gained its stop keepers and charge return and the sequencer its run buffer. The drawn core adds twelve dummies.
+MIM and wire-load capacitors are not counted. The channel holds 407 transistors, over the 350 planned for the channel bench's run time, since the ring gained its stop keepers and charge return, the sequencer its run buffer and every latch cell its own tap inverter. The drawn core adds twelve dummies.
 
 | Block | Transistors |
 |---|---|
 | kengro_frontend | 21 |
 | kengro_bias | 38 |
 | kengro_ring | 92 |
-| kengro_latch, 8 cells | 80 |
-| kengro_core, sample buffer and tap | 6 |
+| kengro_latch, 8 cells | 96 |
+| kengro_core, sample buffer | 4 |
 | kengro_counter | 86 |
 | kengro_seq | 70 |
 
