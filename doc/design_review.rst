@@ -105,8 +105,8 @@ The plan was read against the specification before design work, by working concr
    * - 13
      - The sequencer's delays, starved from vbn, would shorten at slow, where the search raises vbn furthest and the keepers and the counter's ripple are slowest.
      - serious
-     - The three delays run from vseq, a fixed mirror of iref outside the DAC, and are sized at slow with 30% margin.
-     - edge bench (sample_margin, strobe_hold, dead_time) and carry bench at every corner.
+     - The three delays run from vseq, a fixed mirror of iref outside the DAC, and are sized at slow with 30% margin. On the drawn core the phase buffers resolve more slowly at slow, the settle delay grew and the window shrank to keep the dead time under 8 ns, and the window's own sizing rule is now missed at slow (note sequencer-sample-drawn-core, listed).
+     - edge bench (sample_margin, strobe_hold, dead_time) and carry bench at every corner, on the extracted core.
    * - 14
      - A counter that misses counts at a fast trial reads low, and the search keeps a bit that makes the LSB far too small.
      - serious

@@ -58,17 +58,19 @@ Each delay is a ramp of 5 uA, the current of the vseq diode into a foot device o
      - Rule at slow
      - At slow
    * - settle
-     - 2.7 um square
+     - 3.25 um square
      - sample at least 1.3 times the slowest phase-buffer resolution after the freeze
-     - 2.78 ns against 1.91 ns (1.46 times)
+     - 3.28 ns against 2.43 ns (1.35 times)
    * - sample window
-     - 1.85 um square
+     - 1.2 um square
      - strobe after a count edge as late as that resolution and 1.3 times the full eight-stage ripple
-     - 4.42 ns against 1.91 + 1.81 ns (1.39 times the ripple)
+     - 4.23 ns against 2.43 + 1.87 ns (0.96 times the ripple, missed)
    * - hold
      - 1.2 um square
      - valid stable at least 1 ns after strobe at every corner
-     - 2.03 ns (1.26 ns at fast)
+     - 2.14 ns (1.30 ns at fast)
+
+Times in this table are counted from the freeze. On the drawn core the phase buffers resolve more slowly at slow than on the schematics (2.43 against 1.65 ns), and the dead time leaves no room for both delays (note sequencer-sample-drawn-core). The settle rule is kept, and the window rule is missed at slow: a count edge as late as the slowest resolution, followed by the full 127 to 128 ripple, would settle 0.07 ns after strobe. The carry bench, whose stop comes 42 to 51 ps after the 128th rise of tap0, reads the right count at every corner with its strobe 2.6 times the ripple after that rise at slow, and a stop that falls within the slow-resolution band at that carry is not simulated. The miss stands in the pending list.
 
 The slowest resolution is taken over the edge bench's swept stops at least 8 ps from the code step. Closer stops resolve as slowly as the keepers' time constant allows (about 0.36 ns at slow, 0.17 ns at typical), and the latches stay transparent until strobe, so a late transition is still captured unless it reaches strobe. From the fitted time constant that takes a stop within about 0.01 ps of a p0 crossing, one conversion in 10^5 at slow. The full ripple is that of the 127 to 128 carry (carry bench).
 
@@ -95,7 +97,7 @@ The start latch's forward PMOS (0.6 um) lifts started inside the hit window at e
 Timing
 ------
 
-From the edge bench (bias, core, counter and sequencer, start from a hit edge, stop 6 ns later for the first run, then stops swept in 2 ps steps across the first p0 edge) and the carry bench (stop pin crossing vdd/2 42 to 51 ps after the 128th rise of tap0). Runs: ``signoff sim signoff/kengro.toml edge --corner C`` and ``signoff sim signoff/kengro.toml carry --corner C`` for C in tt, slow and fast, schematic.
+From the edge bench (bias, core, counter and sequencer, start from a hit edge, stop 6 ns later for the first run, then stops swept in 2 ps steps across the first p0 edge) and the carry bench (stop pin crossing vdd/2 42 to 51 ps after the 128th rise of tap0). Runs: ``signoff sim signoff/kengro.toml edge --corner C`` and ``signoff sim signoff/kengro.toml carry --corner C`` for C in tt, slow and fast, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -110,47 +112,47 @@ From the edge bench (bias, core, counter and sequencer, start from a hit edge, s
      - 217 ps
    * - stop pin to run falling (freeze_ps)
      - 327 ps
-     - 514 ps
+     - 515 ps
      - 238 ps
    * - stop pin to sample rising (sample_ns)
-     - 2.20 ns
-     - 2.98 ns
-     - 1.80 ns
+     - 2.81 ns
+     - 3.80 ns
+     - 2.27 ns
    * - stop pin to strobe rising (strobe_ns)
-     - 3.51 ns
-     - 4.53 ns
-     - 3.05 ns
+     - 3.71 ns
+     - 4.75 ns
+     - 3.23 ns
    * - slowest resolution, stops 8 ps or more from the step (resolve_ns)
-     - 0.69 ns
-     - 1.65 ns
-     - 0.43 ns
+     - 0.70 ns
+     - 2.43 ns
+     - 0.44 ns
    * - slowest resolution of the sweep (resolve_near_ns)
      - 1.06 ns
-     - 2.92 ns
-     - 0.63 ns
+     - 5.65 ns
+     - 0.64 ns
    * - freeze to sample over the resolution (sample_margin_pct)
-     - 172 %
-     - 50 %
-     - 261 %
+     - 255 %
+     - 35 %
+     - 368 %
    * - strobe rising to valid falling, worst of 17 runs (strobe_hold_ns)
-     - 1.57 ns
+     - 1.56 ns
      - 2.14 ns
-     - 1.32 ns
+     - 1.30 ns
    * - reset pulse, and done rising to both latches cleared (reset_ns, clear_ns)
      - 1.14, 0.99 ns
-     - 1.73, 1.43 ns
+     - 1.75, 1.43 ns
      - 0.83, 0.76 ns
    * - stop pin to the end of the reset (dead_ns)
-     - 5.50 ns
-     - 7.36 ns
-     - 4.65 ns
+     - 5.69 ns
+     - 7.59 ns
+     - 4.82 ns
    * - 128th tap0 rise to the count settled (carry ripple_ns)
-     - 1.08 ns
-     - 1.85 ns
-     - 0.68 ns
+     - 1.09 ns
+     - 1.87 ns
+     - 0.69 ns
    * - 128th tap0 rise to strobe over the ripple (carry strobe_margin_pct)
-     - 231 %
-     - 147 %
-     - 353 %
+     - 245 %
+     - 157 %
+     - 377 %
 
-The logic's capture register can rely on the hold row, and the project holds it to at least 1.0 ns. The usable interval in a 256 ns laser frame is 256 ns less the longest dead time, 7.36 ns at slow. The reset pulse outlasts the clearing of both latches by 9% at fast, its tightest corner. At slow the carry run froze after a 129th rise of p0 and read count 129 with fine code 0, which the bench accepts because the count matches the rises of tap0 (note sequencer-run-drive). The sequencer's runs at the crossings outside CI are in the crossings page.
+The logic's capture register can rely on the hold row, and the project holds it to at least 1.0 ns. The usable interval in a 256 ns laser frame is 256 ns less the longest dead time, 7.59 ns at slow. The reset pulse outlasts the clearing of both latches by 9% at fast, its tightest corner. At slow the carry run froze after a 129th rise of p0 and read count 129 with fine code 0, which the bench accepts because the count matches the rises of tap0 (note sequencer-run-drive). The sequencer's runs at the crossings outside CI are in the crossings page.

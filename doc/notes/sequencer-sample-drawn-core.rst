@@ -20,8 +20,15 @@ Fix
 ---
 The settle capacitor grew from 2.7 um to 3.25 um square, and the sample window
 capacitor shrank from 1.85 um to 1.2 um square, so that most of the added
-settle time comes out of the window and the dead time stays under 8 ns. The
-window still ends well after the counter's ripple (carry bench). With 3.4 um
-and 1.2 um the edge bench gave a sample_margin of 44% and a dead time of
-7.81 ns at slow; 3.25 um trades some of that margin for dead time (figures in
-the sequencer page, from the closing CI run).
+settle time comes out of the window and the dead time stays under 8 ns. With
+3.4 um and 1.2 um the edge bench gave a sample_margin of 44% and a dead time of
+7.81 ns at slow; with 3.25 um it gives 35% and 7.59 ns.
+
+This is only in part a fix. The window no longer meets its own sizing rule at
+slow: from the freeze, strobe comes at 4.23 ns, and a count edge as late as the
+slowest resolution (2.43 ns) followed by the full eight-stage ripple (1.87 ns)
+would end at 4.30 ns. The carry bench, with its stop 42 to 51 ps after the
+128th rise of tap0, still reads the right count. Faster resolution of the
+frozen stage and the phase buffers at slow would restore both margins within
+the dead time, for example wider stop keepers, which load the phases and so
+move the tuning range again. That redesign has not been made.

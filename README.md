@@ -16,71 +16,71 @@ kengro is an 11-bit photon-timing channel for a wearable fluorescence-lifetime s
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads, except the rows of the drawn core, which come from its extracted layout. The corners are typical (tt, 1.2 V core, 3.3 V front end, 27 C), slow (ss, 1.08 V, 3.0 V, 0 C, wcs passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). A run is `signoff sim signoff/kengro.toml BENCH --corner tt,slow,fast`, and the tuning rows also take each corner's process at 1.08 and 1.32 V and 0 and 85 C. Margins are to the limit, as a share of it.
+The drawn core (ring and latch cells) is the channel's leaf, so every bench that holds it (channel, dnl, tuning, edge, carry, modes, core) simulates its extracted layout; rearm, noise, bias and counter run on their schematics with estimated wire loads. The Source column says which. signoff's own table calls every row of the channel's configuration a schematic row, because the blocks around the core are schematics in every run. The corners are typical (tt, 1.2 V core, 3.3 V front end, 27 C), slow (ss, 1.08 V, 3.0 V, 0 C, wcs passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). A run is `signoff sim signoff/kengro.toml BENCH --corner tt,slow,fast`, and the tuning rows also take each corner's process at 1.08 and 1.32 V and 0 and 85 C. Margins are to the limit, as a share of it.
 
-| Row | Limit | tt | slow | fast | Worst margin | Bench |
-|---|---|---|---|---|---|---|
-| conversion_typical, conversion | 1.5 LSB | 1.00 LSB | 0.97 LSB | 0.60 LSB | 33% | channel |
-| lsb | 121.25 to 128.75 ps | 125.0 ps | 125.0 ps | 126.0 ps | 74% | channel |
-| calibration_time | 1000 ns | 795 ns | 795 ns | 795 ns | 20% | channel |
-| power (typical only) | 500 uW | 420 uW |  |  | 16% | channel |
-| fine_dnl, 5 mismatch samples | 0.4 LSB | 0.067 LSB | 0.044 LSB | 0.080 LSB | 80% | dnl |
-| rearm, 3 V excess | 50 ns | 26.6 ns | 28.8 ns | 25.2 ns | 42% | rearm |
-| precision (stretch), .noise estimate | 0.5 LSB | 0.152 LSB | 0.161 LSB | 0.179 LSB | 64% | noise |
-| inl, model_agreement, logic_bench, flow rows |  | not built | not built | not built |  | model, agreement, rtl, flow |
-| logic_reset | 0 | 0 |  |  |  | reset (no corner) |
-| false_starts, lost_conversions, calibration_stops | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |  | modes |
-| edge_step, edge_monotonic | 1 LSB, monotonic | 1, yes | 1, yes | 1, yes |  | edge |
-| strobe_hold | at least 1.0 ns | 1.57 ns | 2.14 ns | 1.32 ns | 32% | edge |
-| sample_margin | at least 30% | 172% | 50% | 261% | 67% | edge |
-| dead_time | 8 ns | 5.50 ns | 7.36 ns | 4.65 ns | 8% | edge |
-| carry_count, carry_margin | 0, at least 30% | 0, 231% | 0, 147% | 0, 353% |  | carry |
-| idle_count, fast_count (3.0 GHz), fast_count_slow (1.3 GHz) | 0 each | 0, 0 | 0, 0 | 0, 0 |  | counter |
-| bias_settling | 20 ns | 31.3 ns | 49.0 ns | 31.1 ns | missed, pending | bias |
-| detector_threshold, 3 V excess | 0.3 to 0.8 V | 0.541 V | 0.382 V | 0.714 V | 11% | rearm |
-| thin_gate_n1 | at least 0 mV | 27.4 mV | 47.4 mV | 19.6 mV |  | rearm |
-| tuning_code63, worst of 4 crossings | 0.95 ns | 0.811 ns | 0.927 ns | 0.713 ns | 2.5% | tuning |
-| tuning_code0, least of 4 crossings | at least 1.05 ns | 1.112 ns | 1.114 ns | 1.070 ns | 1.9% | tuning |
-| tuning_step, worst of 4 crossings | 1.8% | 1.45% | 1.26% | 1.64% | 9% | tuning |
-| tuning_step_mismatch, 5 samples | 1.8% | 1.44% |  |  | 20% | tuning |
-| tuning_monotonic | every step positive | yes | yes | yes |  | tuning |
-| ring_floor, worst of 4 crossings | 0.65 ns | 0.495 ns | 0.627 ns | 0.394 ns | 3.6% | tuning |
-| ring_floor_typical | 0.40 ns | 0.396 ns |  |  | 1.1% | tuning |
-| core_skew, extracted core | 0.15 LSB | 0.108 LSB | no value | 0.268 LSB | missed, pending | core (kengro_core) |
-| DRC, LVS of the drawn core | 0 errors, match | 0, match |  |  |  | kengro_core |
+| Row | Limit | tt | slow | fast | Worst margin | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| conversion_typical, conversion | 1.5 LSB | 0.98 LSB | 0.14 LSB | 0.31 LSB | 35% | channel | extracted core |
+| lsb | 121.25 to 128.75 ps | 124.0 ps | 124.5 ps | 124.0 ps | 74% | channel | extracted core |
+| calibration_time | 1000 ns | 795 ns | 795 ns | 795 ns | 20% | channel | extracted core |
+| power (typical only) | 500 uW | 455 uW |  |  | 9% | channel | extracted core |
+| fine_dnl, 5 mismatch samples | 0.4 LSB | 0.046 LSB | 0.040 LSB | 0.073 LSB | 82% | dnl | extracted core |
+| rearm, 3 V excess | 50 ns | 26.6 ns | 28.8 ns | 25.3 ns | 42% | rearm | schematic |
+| precision (stretch), .noise estimate | 0.5 LSB | 0.158 LSB | 0.167 LSB | 0.190 LSB | 62% | noise | schematic |
+| inl, model_agreement, logic_bench, flow rows |  | not built | not built | not built |  | model, agreement, rtl, flow |  |
+| logic_reset | 0 | 0 |  |  |  | reset (no corner) | logic |
+| false_starts, lost_conversions, calibration_stops | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |  | modes | extracted core |
+| edge_step, edge_monotonic | 1 LSB, monotonic | 1, yes | 1, yes | 1, yes |  | edge | extracted core |
+| strobe_hold | at least 1.0 ns | 1.56 ns | 2.14 ns | 1.30 ns | 30% | edge | extracted core |
+| sample_margin | at least 30% | 255% | 35% | 368% | 17% | edge | extracted core |
+| dead_time | 8 ns | 5.69 ns | 7.59 ns | 4.82 ns | 5% | edge | extracted core |
+| carry_count, carry_margin | 0, at least 30% | 0, 245% | 0, 157% | 0, 377% |  | carry | extracted core |
+| idle_count, fast_count (3.0 GHz), fast_count_slow (1.3 GHz) | 0 each | 0, 0 | 0, 0 | 0, 0 |  | counter | schematic |
+| bias_settling | 20 ns | 31.2 ns | 48.9 ns | 31.6 ns | missed, pending | bias | schematic |
+| detector_threshold, 3 V excess | 0.3 to 0.8 V | 0.541 V | 0.382 V | 0.714 V | 11% | rearm | schematic |
+| thin_gate_n1 | at least 0 mV | 27.4 mV | 47.4 mV | 19.6 mV |  | rearm | schematic |
+| tuning_code63, worst of 4 crossings | 0.95 ns | 0.818 ns | 0.932 ns | 0.719 ns | 1.9% | tuning | extracted core |
+| tuning_code0, least of 4 crossings | at least 1.05 ns | 1.114 ns | 1.114 ns | 1.071 ns | 2.0% | tuning | extracted core |
+| tuning_step, worst of 4 crossings | 1.8% | 1.51% | 1.31% | 1.71% | 5% | tuning | extracted core |
+| tuning_step_mismatch, 5 samples | 1.8% | 1.53% |  |  | 15% | tuning | extracted core |
+| tuning_monotonic | every step positive | yes | yes | yes |  | tuning | extracted core |
+| ring_floor, worst of 4 crossings | 0.65 ns | 0.492 ns | 0.621 ns | 0.391 ns | 4.4% | tuning | extracted core |
+| ring_floor_typical | 0.40 ns | 0.391 ns |  |  | 2.2% | tuning | extracted core |
+| core_skew | 0.15 LSB | 0.025 LSB | 0.022 LSB | 0.024 LSB | 83% | core (kengro_core) | extracted core |
+| DRC, LVS of the drawn core | 0 errors, match | 0, match |  |  |  | kengro_core | layout |
 
 The channel bench runs the whole calibration search in the same run, with laser stops every 256 ns running through it, then converts eleven photons. Its calibration at each corner:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| DAC code found | 13 | 40 | 4 |
-| reading at that code, 80 ns | 639 | 639 | 635 |
-| L, reading lost to the latencies | -0.08 | -0.14 | -1.07 |
-| least-squares code error (LSB) | 0.78 | 0.68 | 0.37 |
+| DAC code found | 15 | 43 | 5 |
+| reading at that code, 80 ns | 646 | 643 | 645 |
+| L, reading lost to the latencies | 0.16 | 0.02 | -0.48 |
+| least-squares code error (LSB) | 0.62 | 0.12 | 0.20 |
 | bubbles | 0 | 0 | 0 |
-| power over the frame (uW), a row at tt only | 420 | 321 | 572 |
+| power over the frame (uW), a row at tt only | 455 | 348 | 618 |
 
 The intervals of the channel bench and their codes:
 
 | Photon to stop | tt | slow | fast |
 |---|---|---|---|
-| 1.8435 ns | 7 | 4 | 8 |
-| 2.0935 ns | 10 | 6 | 10 |
+| 1.8436 ns | 7 | 4 | 8 |
+| 2.0936 ns | 10 | 6 | 10 |
 | 2.4685 ns | 12 | 9 | 13 |
-| 3.3436 ns | 19 | 16 | 20 |
-| 3.7185 ns | 22 | 19 | 23 |
-| 4.8311 ns | 31 | 27 | 32 |
-| 6.4560 ns | 44 | 40 | 45 |
-| 6.9685 ns | 48 | 45 | 49 |
-| 35.3436 ns | 275 | 272 | 274 |
-| 130.0310 ns | 1032 | 1031 | 1024 |
-| 240.0311 ns | 1910 | 1913 | 1895 |
+| 3.3435 ns | 20 | 16 | 20 |
+| 3.7185 ns | 23 | 19 | 23 |
+| 4.8311 ns | 32 | 28 | 32 |
+| 6.4561 ns | 45 | 41 | 45 |
+| 6.9685 ns | 49 | 45 | 49 |
+| 35.3435 ns | 278 | 273 | 278 |
+| 130.0310 ns | 1043 | 1033 | 1041 |
+| 240.0311 ns | 1932 | 1916 | 1928 |
 
 The intervals are read from the waveforms (trigger at 0.5 V, stop pin at vdd/2). The code error is taken against the line through the codes of the shortest and longest interval, and the LSB from the pair 3.3 and 35.3 ns, 256 codes apart. At every corner the shortest interval converts after less than one ring period, and no code carries a bubble.
 
-The tuning rows at the 12 crossings are in the ring page, Tuning range. The codes 0 and 63 clear their bounds by about 2% only, which is the most that the window of 1.05 to 0.95 ns leaves when the ring's floor moves from 0.27 to 0.63 ns over the crossings. The drawn core and its checks are in the layout page, and the block pages hold each block's own figures.
+The tuning rows at the 12 crossings are in the ring page, Tuning range. The codes 0 and 63 clear their bounds by about 2% only, which is the most that the window of 1.05 to 0.95 ns leaves when the ring's floor moves from 0.26 to 0.62 ns over the crossings. The drawn core and its checks are in the layout page, and the block pages hold each block's own figures.
 
-Not yet built: the model (rows inl and model_agreement), the logic's testbench (logic_bench), the flow (flow_violations, flow_setup_slack, flow_hold_slack), the second circuit fault and the datasheet. The extracted core is not yet the channel's leaf, so the channel, dnl and tuning rows are judged on the schematic (see `signoff/pending`).
+Not yet built: the model (rows inl and model_agreement), the logic's testbench (logic_bench), the flow (flow_violations, flow_setup_slack, flow_hold_slack), the second circuit fault and the datasheet (see `signoff/pending`).
 
 ## Commands
 
@@ -134,34 +134,34 @@ MIM and wire-load capacitors are not counted. The channel holds 407 transistors,
 
 ## Power
 
-Block shares at typical against the budget of the architecture, each from the bench named. The power row itself (both supplies over a 256 ns frame with a 240 ns interval) is 420 uW from the channel bench.
+Block shares at typical against the budget of the architecture, each from the bench named. The power row itself (both supplies over a 256 ns frame with a 240 ns interval) is 455 uW from the channel bench.
 
 | Block | Budget | Measured | Bench |
 |---|---|---|---|
-| ring | 150 uW | 285 uW at 0.86 ns (code 32) | noise |
-| latch cells (phase buffers) | 50 uW | 62 uW | noise |
+| ring | 150 uW | 281 uW at 0.90 ns (code 32) | noise |
+| latch cells (phase buffers) | 50 uW | 144 uW | noise |
 | counter | 60 uW | 25 uW counting in bursts at 1 GHz | counter |
-| bias | 60 uW | 82 uW | bias |
+| bias | 60 uW | 80 uW | bias |
 
-The ring and the bias are over their budgets and stand in the pending list. At the calibrated 1 ns the ring draws less than at code 32, and the channel as a whole stays below its 500 uW row.
+The ring, the latch cells and the bias are over their budgets and stand in the pending list. The latch cells grew from 62 uW with the drawn cell's wiring on tapb and n1, the tap inverter in every cell and the wider Schmitt stack that the slow corner needs. At the calibrated 1 ns the ring draws less than at code 32, and the channel as a whole stays below its 500 uW row.
 
 ## Runs
 
-Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone, in which the runs share the cores. Only this section of the README has changed since that run.
+Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone, in which the runs share the cores. Since that run only this README, the pages in `doc/` and the rows of `signoff/pending` without a colon have changed.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| channel | tt, slow, fast | 39 to 44 min |
-| edge | tt, slow, fast | 7.1 to 8.3 min |
-| carry | tt, slow, fast | 5.2 to 6.5 min |
-| dnl | 5 mismatch samples at each corner | 3.2 to 4.1 min |
-| modes | tt, slow, fast | 2.5 to 3.7 min |
-| counter | tt, slow, fast, and slow at 1.3 GHz | 2.5 to 3.2 min |
-| tuning | 4 crossings of each corner, typical, 5 samples at typical | 2.3 to 3.1 min |
-| bias | tt, slow, fast | 1.1 to 1.2 min |
-| noise | tt, slow, fast | 0.5 to 0.9 min |
+| channel | tt, slow, fast | 37 to 49 min |
+| carry | tt, slow, fast | 5.7 to 7.2 min |
+| edge | tt, slow, fast | 6.6 min |
+| modes | tt, slow, fast | 2.9 to 4.0 min |
+| dnl | 5 mismatch samples at each corner | 3.3 to 3.9 min |
+| tuning | 4 crossings of each corner, typical, 5 samples at typical | 2.7 to 3.2 min |
+| counter | tt, slow, fast, and slow at 1.3 GHz | 2.1 to 2.5 min |
+| bias | tt, slow, fast | 0.8 to 1.0 min |
+| noise | tt, slow, fast | 0.7 min |
 | rearm | tt, slow, fast, and again under the planted fault | under 0.5 min |
 | reset | once | under 1 s |
-| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 2.4 min in all |
+| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 2.1 min in all |
 
-The whole of `.ci/run` took 47 min, ending SIGNOFF OPEN on both configurations with every failure on the pending list and the three planted faults caught. That is over the 35 to 40 minutes of the plan and the specification's aim of 30, and the channel bench sets it: its three runs alone take about 44 minutes. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
+The whole of `.ci/run` took 52 min (the kengro configuration 49 min), ending SIGNOFF OPEN on kengro with every failure on the pending list and SIGNOFF PASS on kengro_core, with the three planted faults caught. That is over the 35 to 40 minutes of the plan and the specification's aim of 30. The channel bench on the extracted core sets it: its slowest run takes 49 minutes, against 44 on the schematics, and its time-out is 90 minutes. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
