@@ -48,7 +48,7 @@ Ports
 Delays
 ------
 
-Each delay is a ramp of 5 uA, the current of the vseq diode into a foot device of the same size, on its capacitor to the trip of the next inverter. The ramps of the three corners come out alike (the settle ramp takes 1.8 ns at fast and 2.2 ns at slow in a scratch transient of the edge bench), so the delays are sized at slow, where the keepers, the counter's ripple and the latches are slowest, and the dead time is longest there too, not at fast.
+Each delay is a ramp of 5 uA, the current of the vseq diode into a foot device of the same size, on its capacitor to the trip of the next inverter. The ramps of the three corners come out alike (with the earlier 2.7 um settle capacitor the ramp took 1.8 ns at fast and 2.2 ns at slow in a scratch transient of the edge bench; freeze to sample is now 2.04 ns at fast and 3.28 ns at slow in the closing CI run), so the delays are sized at slow, where the keepers, the counter's ripple and the latches are slowest, and the dead time is longest there too, not at fast.
 
 .. list-table::
    :header-rows: 1
