@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/channel_logic.sv
 
-.PHONY: all setup rtl layout layout-png channel reset-test test pytest signoff crossings clean
+.PHONY: all setup rtl lint layout layout-png channel reset-test rtl-test flow test pytest signoff crossings clean
 
 all: rtl
 
@@ -14,6 +14,9 @@ build/rtl/channel_logic.vvp: $(LOGIC)
 	iverilog -g2012 -o $@ -s channel_logic $(LOGIC)
 
 rtl: build/rtl/channel_logic.vvp
+
+lint:
+	verilator --lint-only -Wall --quiet --top-module kengro_ctrl rtl/kengro_decode.sv rtl/kengro_ctrl.sv
 
 # drawn core, and its schematic for the match without the estimated wire loads
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -35,6 +38,10 @@ reset-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/reset_test.vvp -s reset_test rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/reset_test.sv
 	vvp -n build/rtl/reset_test.vvp | grep " = "
+
+# stock ORFS flow of the logic in build/flow, two threads, then its figures
+flow:
+	flow/run.sh
 
 channel: setup rtl
 	signoff sim signoff/kengro.toml channel --corner tt

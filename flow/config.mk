@@ -1,0 +1,28 @@
+export DESIGN_NAME     = kengro_ctrl
+export DESIGN_NICKNAME = kengro_ctrl
+export PLATFORM        = ihp-sg13g2
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/kengro_decode.sv $(ROOT_DIR)/rtl/kengro_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)kengro_ctrl.sdc
+
+# both corners repaired in one session
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.60
+
+# the platform's tracks miss the cell grid
+export MAKE_TRACKS   = $(FLOW_DIR)make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+
+# liberty fanout of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 50
+
+# no decap cells among the fillers
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
