@@ -13,7 +13,7 @@ build/rtl/channel_logic.vvp: $(LOGIC)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s channel_logic $(LOGIC)
 
-rtl: build/rtl/channel_logic.vvp
+rtl: lint build/rtl/channel_logic.vvp
 
 lint:
 	verilator --lint-only -Wall --quiet --top-module kengro_ctrl rtl/kengro_decode.sv rtl/kengro_ctrl.sv
@@ -33,6 +33,29 @@ layout: build/gds/kengro_core.gds build/lvs/kengro_core.sp
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/gds/kengro_core.gds -rd png=doc/kengro_core.png -r layout/kengro_core_png.py
+
+# the logic around the real-number model, one run a parameter table
+RTL_TABLES := tt slow fast overflow
+RTL_TEST := rtl/kengro_decode.sv rtl/kengro_ctrl.sv model/kengro_model.sv benches/rtl_test.sv
+
+build/rtl/rtl_test.vvp: $(RTL_TEST)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s rtl_test $(RTL_TEST)
+
+rtl-test: lint build/rtl/rtl_test.vvp
+	@total=0; \
+	for table in $(RTL_TABLES); do \
+		log=build/rtl/rtl_test_$$table.log; \
+		vvp -n build/rtl/rtl_test.vvp +params=tests/cases/rtl_$$table.txt > $$log 2>&1 \
+			|| { cat $$log; echo "rtl test on table $$table stopped" >&2; exit 1; }; \
+		count=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
+		[ "$$(grep -c '^failures = ' $$log)" = 1 ] && [ -n "$$count" ] \
+			|| { cat $$log; echo "rtl test on table $$table gave no failure count" >&2; exit 1; }; \
+		sed -n "s/^rtl \(check\|step\)/rtl $$table \1/p" $$log; \
+		echo "failures_$$table = $$count"; \
+		total=$$((total + count)); \
+	done; \
+	echo "failures = $$total"
 
 reset-test:
 	mkdir -p build/rtl

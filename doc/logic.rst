@@ -175,3 +175,62 @@ The same bench at the other corners (``--corner slow``, ``--corner fast``) shows
 All eleven photons after calibration are converted at both corners. The LSB misses its row at both, because the ring's period is 1.32 ns at code 63 at slow and 0.97 ns at code 0 at fast.
 
 The Icarus reset test (``make reset-test``) reads no unknown output during or after reset, and its planted fault, which leaves cal_code out of the reset, reads 22.
+
+Testbench
+---------
+
+``benches/rtl_test.sv`` runs ``kengro_ctrl`` around the real-number model of the macro (``model/kengro_model.sv``) under Icarus and checks every result against the model's own equations, which it evaluates from the same parameter table. ``make rtl-test`` first lints the logic with ``verilator --lint-only -Wall`` (``make lint``), where any warning fails, then runs the testbench once for each table in ``tests/cases`` and prints ``failures`` as the sum of the four runs. The tables of the tt, slow and fast corners are written by ``tests/cases/rtl_tables.py`` from the tuning figures of the ring page (code 0, code 63 and the floor at each corner's own supply and temperature), the sequencer's timing table and the L of each corner. The overflow table is the typical one with every code from 32 up at 0.25 ns, so that a calibration run of those codes wraps the counter. The photon (hit) and the laser stop are driven by the testbench with 5 ns and 2 ns pulses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - search_time, search_steps, search_code
+     - cal_done within 1000 ns of enable, every step's reading and decision equal to the equations, no timeout, the final code that the equations give
+   * - search_lsb
+     - the LSB at the final code within s/2 of 125 ps, with s the table's largest step or the 1.71% that the threshold is set for, whichever is larger
+   * - search_quiet, search_stops_ignored
+     - no result or empty frame from enable until 150 ns after cal_done, with laser stops every 256 ns through the search and at least one inside a calibration run
+   * - interval and code checks
+     - intervals of 1.84, 35.3, 130.0 and 240.0 ns, and intervals centred on codes 64, 1024 and 1930, convert to the code of the equations
+   * - fine_0 to fine_7
+     - codes 320 to 327, every fine code once
+   * - shortest, longest, overflow
+     - a photon 10 ps before the stop converts, the interval of code 2047 converts without overflow, and the interval of code 2055 gives 2047 with code_overflow
+   * - gating
+     - arm forced low for 10 ns in a conversion, with a hit edge while it is low and another after it, leaves the first photon's code
+   * - photon_before_strobe
+     - a photon 1 ns after the stop starts nothing, and the next stop gives an empty frame
+   * - restart
+     - enable falls and rises with a start left set, and the second search repeats the first step for step, then converts a 100 ns interval
+   * - overflow table
+     - the trial of code 32 reads 2047 with the overflow and its bit is cleared
+
+Each check counts one failure when it is missed. Run: ``signoff sim signoff/kengro.toml rtl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Final code
+     - LSB
+     - Failures
+   * - tt
+     - 14
+     - 124.65 ps
+     - 0
+   * - slow
+     - 44
+     - 123.68 ps
+     - 1 (search_lsb)
+   * - fast
+     - 5
+     - 124.16 ps
+     - 0
+   * - overflow
+     - 14
+     - 124.65 ps
+     - 0
+
+At slow the search ends on a reading equal to the threshold and the LSB is 1.06% short, outside the 0.86% that s/2 allows (note logic-threshold-floor). The threshold of 646 is kept until the channel bench is run again with a corrected value. In scratch runs with three slips in the logic (a calibration capture taken as a conversion, clear left out of the start-up, and the overflow ignored in both the reading and the decision of a step) the testbench counted failures, so each of those cases is covered.
