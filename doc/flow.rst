@@ -164,8 +164,14 @@ typical) stay below 500 uW together. With this estimate the sum is about
 Not done
 --------
 
-The flow's KLayout DRC and LVS of the logic's GDS were not run, and the logic
-has no configuration of its own in sign-off. Both corners use the one nominal
+The flow's KLayout DRC (``drc`` target of ORFS with the platform's minimal
+deck, run once by hand after ``make flow``) reports 15 items on the logic's
+GDS, every one a density or fill rule (AFil, GFil, M1.j/k to M5.j/k, M1Fil to
+M5Fil, TM1.c/d, TM2.c/d), which the chip's fill must meet, and no width,
+spacing or enclosure error. With the flow's own density fill (USE_FILL = 1)
+11 density items remain. This DRC is not part of the flow bench, LVS of the
+logic's GDS was not run, and the logic has no configuration of its own in
+sign-off. Both corners use the one nominal
 OpenRCX extraction, not maximum and minimum RC. The skew between cal_start and
 cal_stop at the macro's pins, which adds to the 80 ns calibration window, is
 bounded only by the 2 ns output budget and is not reported. The power has no
