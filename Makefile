@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/channel_logic.sv
 
-.PHONY: all setup rtl layout layout-png datasheet channel reset-test test pytest signoff crossings clean
+.PHONY: all setup rtl lint layout layout-png datasheet channel reset-test rtl-test flow test pytest signoff crossings clean
 
 all: rtl
 
@@ -13,7 +13,10 @@ build/rtl/channel_logic.vvp: $(LOGIC)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s channel_logic $(LOGIC)
 
-rtl: build/rtl/channel_logic.vvp
+rtl: lint build/rtl/channel_logic.vvp
+
+lint:
+	verilator --lint-only -Wall --quiet --top-module kengro_ctrl rtl/kengro_decode.sv rtl/kengro_ctrl.sv
 
 # drawn core, and its schematic for the match without the estimated wire loads
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -36,10 +39,37 @@ datasheet: layout-png
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m measure.datasheet
 
+# the logic around the real-number model, one run a parameter table
+RTL_TABLES := tt slow fast overflow
+RTL_TEST := rtl/kengro_decode.sv rtl/kengro_ctrl.sv model/kengro_model.sv benches/rtl_test.sv
+
+build/rtl/rtl_test.vvp: $(RTL_TEST)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s rtl_test $(RTL_TEST)
+
+rtl-test: lint build/rtl/rtl_test.vvp
+	@total=0; \
+	for table in $(RTL_TABLES); do \
+		log=build/rtl/rtl_test_$$table.log; \
+		vvp -n build/rtl/rtl_test.vvp +params=tests/cases/rtl_$$table.txt > $$log 2>&1 \
+			|| { cat $$log; echo "rtl test on table $$table stopped" >&2; exit 1; }; \
+		count=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
+		[ "$$(grep -c '^failures = ' $$log)" = 1 ] && [ -n "$$count" ] \
+			|| { cat $$log; echo "rtl test on table $$table gave no failure count" >&2; exit 1; }; \
+		sed -n "s/^rtl \(check\|step\)/rtl $$table \1/p" $$log; \
+		echo "failures_$$table = $$count"; \
+		total=$$((total + count)); \
+	done; \
+	echo "failures = $$total"
+
 reset-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/reset_test.vvp -s reset_test rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/reset_test.sv
 	vvp -n build/rtl/reset_test.vvp | grep " = "
+
+# stock ORFS flow of the logic in build/flow, two threads, then its figures
+flow:
+	flow/run.sh
 
 channel: setup rtl
 	signoff sim signoff/kengro.toml channel --corner tt
