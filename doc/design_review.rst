@@ -115,7 +115,7 @@ The plan was read against the specification before design work, by working concr
    * - 15
      - A threshold built on a two-stop LSB leaves the LSB up to 3.3% off at a corner, because it knows the calibration reading's loss L only to about 4 codes.
      - serious
-     - L is measured in the channel bench from the tap0 period across the calibration window (0.16, 0.02 and -0.48 at tt, slow and fast on the drawn core), and the search threshold T = 640 (1 + s/2) - L is a parameter of the logic with the three L beside it. With the largest step of the drawn ring, s = 1.71%, the rule gives 645.3 to 645.9, and T is 646; the LSB reads 124.0 to 124.5 ps.
+     - L is measured in the channel bench from the tap0 period across the calibration window (0.16, 0.02 and -0.48 at tt, slow and fast on the drawn core), and the search threshold T = 640 (1 + s/2) - L - 1 is a parameter of the logic with the three L beside it (the last term because the reading is whole). With the largest step of the drawn ring, s = 1.71%, the rule gives 644.3 to 644.9, and T is 645.
      - channel bench: cal_reading, loss_lsb and the searched code at every corner; lsb at every corner.
    * - 16
      - Model and transistors whose searches end one code apart differ by a whole step, up to 2.5% near code 0 at fast.

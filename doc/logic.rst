@@ -39,7 +39,7 @@ On enable the logic gates the SPAD, raises cal_mode and issues clear, then searc
 
 The search ends 39 reference periods after the first edge, so cal_done follows enable by 780 to 800 ns. Laser stops keep arriving through the search, and the sequencer ignores them while cal_mode is high.
 
-The threshold is the module parameter ``Threshold``, T = 640 (1 + s/2) − L, where s is the largest frequency step between adjacent codes and L the reading lost to the start and stop latencies of a calibration run. The channel bench measures L at each corner from the tap0 period across the 80 ns window, at the step whose period lies nearest 1 ns: on the drawn core 0.16 at typical (code 14), 0.02 at slow (code 42) and -0.48 at fast (code 4). The largest step of the drawn ring is s = 1.71 % (tuning bench, fast, 0 C, 1.32 V), so the rule gives T = 645.3 to 645.9, and T is 646. With it the search ends on codes 15, 43 and 5 with readings of 646, 643 and 645, and the channel bench reads an LSB of 124.0, 124.5 and 124.0 ps (run ``signoff sim signoff/kengro.toml channel --corner tt,slow,fast``, extracted core).
+The threshold is the module parameter ``Threshold``, T = 640 (1 + s/2) − L − 1, where s is the largest frequency step between adjacent codes and L the reading lost to the start and stop latencies of a calibration run. The last term is there because the reading is a whole number: a reading of at most T accepts a ring up to 640 f − L < T + 1 (note logic-threshold-floor). The channel bench measures L at each corner from the tap0 period across the 80 ns window, at the step whose period lies nearest 1 ns: on the drawn core 0.16 at typical (code 14), 0.02 at slow (code 42) and -0.48 at fast (code 4). The largest step of the drawn ring is s = 1.71 % (tuning bench, fast, 0 C, 1.32 V), so the rule gives T = 644.3 to 644.9, and T is 645. The channel bench's search and LSB at each corner are in the results of the README.
 
 A step decides on the capture register one period after cal_stop, without the synchroniser. This is a timing exception: the strobe of a calibration run follows cal_stop by at most the dead time (below 8 ns), so the capture is stable 12 ns before the reference edge that reads it. The step also compares the capture toggle with its value at cal_start to see that a strobe came. The last step's toggle still reaches the synchroniser after the search has ended, and the recorded cal_mode keeps it from being taken as a conversion.
 
@@ -221,9 +221,9 @@ Each check counts one failure when it is missed. Run: ``signoff sim signoff/keng
      - 124.65 ps
      - 0
    * - slow
-     - 44
-     - 123.68 ps
-     - 1 (search_lsb)
+     - 43
+     - 124.20 ps
+     - 0
    * - fast
      - 5
      - 124.16 ps
@@ -233,4 +233,4 @@ Each check counts one failure when it is missed. Run: ``signoff sim signoff/keng
      - 124.65 ps
      - 0
 
-At slow the search ends on a reading equal to the threshold and the LSB is 1.06% short, outside the 0.86% that s/2 allows (note logic-threshold-floor). The threshold of 646 is kept until the channel bench is run again with a corrected value. In scratch runs with three slips in the logic (a calibration capture taken as a conversion, clear left out of the start-up, and the overflow ignored in both the reading and the decision of a step) the testbench counted failures, so each of those cases is covered.
+With the earlier threshold of 646, from the rule without its last term, the slow table ended on code 44 with a reading of 646 and an LSB 1.06% short, outside the 0.86% that s/2 allows (note logic-threshold-floor). In scratch runs with three slips in the logic (a calibration capture taken as a conversion, clear left out of the start-up, and the overflow ignored in both the reading and the decision of a step) the testbench counted failures, so each of those cases is covered.

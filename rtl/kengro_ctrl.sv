@@ -1,12 +1,14 @@
 `timescale 1ns / 10ps
 
 module kengro_ctrl #(
-    // T = 640 (1 + s/2) - L, s the largest frequency step between adjacent codes
-    // and L the reading lost to the start and stop latencies of a calibration run.
-    // On the drawn core the channel bench gives L = 0.16 at tt (code 14), 0.02 at
-    // slow (code 42) and -0.48 at fast (code 4), and the tuning bench s = 1.71 %
-    // (fast, 0 C, 1.32 V), so T = 645.3 to 645.9.
-    parameter int unsigned Threshold = 646
+    // T = 640 (1 + s/2) - L - 1, s the largest frequency step between adjacent
+    // codes and L the reading lost to the start and stop latencies of a
+    // calibration run. The reading is whole, so a reading of at most T accepts a
+    // ring up to 640 f - L < T + 1, hence the last term. On the drawn core the
+    // channel bench gives L = 0.16 at tt (code 14), 0.02 at slow (code 42) and
+    // -0.48 at fast (code 4), and the tuning bench s = 1.71 % (fast, 0 C,
+    // 1.32 V), so T = 644.3 to 644.9.
+    parameter int unsigned Threshold = 645
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -11,4 +11,4 @@ The reading is an integer. With f the ring frequency in GHz and L the reading lo
 
 Fix
 ---
-Not applied. The rule should read T = 640 (1 + s/2) − L − 1, which gives 644.3 to 644.9 for the three corners' L, so T = 645 or 644. In a scratch run of the same testbench with T = 645 and with T = 644, the slow table ended on code 43 (LSB 124.20 ps, 0.64% short), the typical and fast tables ended as before (124.65 and 124.16 ps), and every check passed. T is a parameter of the logic that moves the channel's search at every corner, so it changes together with a new run of the channel bench at tt, slow and fast.
+The rule now reads T = 640 (1 + s/2) − L − 1, which gives 644.3 to 644.9 for the three corners' L, and T is 645. With it the testbench's slow table ends on code 43 (LSB 124.20 ps, 0.64% short), the typical and fast tables end as before (124.65 and 124.16 ps), and every check passes (``make rtl-test``). The channel bench's search at tt, slow and fast with T = 645 is in the closing CI run.
