@@ -6,10 +6,12 @@ layout by the kit's stock OpenROAD flow (ORFS under ``$FLOW_HOME``, platform
 ihp-sg13g2, sg13g2_stdcell). ``make flow`` runs ``flow/run.sh``, which starts
 the flow from synthesis in an empty ``build/flow``, with the flow's work,
 results, logs, reports and objects folders all inside it. OpenROAD and Yosys
-get two threads. The script then times the routed layout once more at each
-corner (``flow/report.tcl``) and prints the figures through
-``measure/flow_report.py``. A failed flow step, a missing report or an
-unparsed line ends the run with a non-zero exit.
+get two threads. The script then runs the routed netlist under Icarus for
+its activity (``benches/rtl_activity.sv``, see Power below), times the routed
+layout once more at each corner and estimates its power (``flow/report.tcl``),
+and prints the figures through ``measure/flow_report.py``. A failed flow step,
+a failed activity run, a missing report or an unparsed line ends the run with
+a non-zero exit.
 
 Settings
 --------
@@ -41,10 +43,10 @@ platform's default.
    * - FASTROUTE_TCL
      - layer adjustment 0.3
      - shorter global and detailed routing
-   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
-     - 8, 50 um
-     - the Liberty fanout limit of 8 binds the clock tree, and with 100 um the root buffer drove 16 branches
-   * - FILL_CELLS
+   * - CTS_ARGS
+     - the stock sink clustering and clock-net repair, clusters of 8, buffers every 50 um, ``-buf_list sg13g2_buf_2``, ``-no_insertion_delay``
+     - the Liberty fanout limit of 8 binds the clock tree, and with 100 um the root buffer drove 16 branches. The small buffer and the missing latency balancing keep the running root of the clock tree small (note logic-power)
+   * - FILL_404
      - sg13g2_fill_1, sg13g2_fill_2
      - no decap cells
 
@@ -125,41 +127,75 @@ slow and fast Liberty files as two corners.
      - 0
      - flow_violations, at most 0
    * - worst setup slack, slow and fast
-     - 0.437 ns, 0.418 ns
+     - 0.439 ns, 0.423 ns
      - flow_setup_slack, at least 0
    * - worst hold slack, slow and fast
-     - 0.359 ns, 0.116 ns
+     - 0.331 ns, 0.097 ns
      - flow_hold_slack, at least 0
    * - cells without fillers
-     - 377
+     - 404
      -
    * - cell area
-     - 6661 um2
+     - 6579 um2
      -
    * - die area, with the platform's power rings
-     - 25805 um2
+     - 26512 um2
      -
-   * - power at typical (1.2 V, 25 C)
-     - 302 uW
+   * - power at typical (1.2 V, 25 C) in conversion, gate-level activity (``power_uw``)
+     - 38.4 uW
+     -
+   * - of which OpenSTA's sequential and clock groups
+     - 23.4 uW, 11.5 uW
+     -
+   * - power at typical with the default activity (``power_default_uw``)
+     - 232 uW
      -
 
-The worst setup path runs from the macro's inputs into the capture register,
-and its slack is set by the 0.5 ns settling budget before strobe. The worst
-hold paths are register to register in the reference domain at the fast
-corner, where the repair stops at its 0.1 ns margin. The macro's inputs hold
-with 0.85 ns to spare at fast, and the crossing paths take at most 1.74 ns of
-their 10 ns. The outputs to the macro arrive 1.15 ns after the reference edge
-at slow. The flow took about 2.5 minutes of wall time on two threads.
+The worst setup paths at slow are the outputs to the macro, which leave the
+sequencing registers behind their clock gate and reach the pins 1.46 ns after
+the reference edge, and the macro's inputs into the capture register, whose
+slack is set by the 0.5 ns settling budget before strobe (0.46 ns). The worst
+hold check at fast is the removal of rst_n at the sequencing registers, whose
+clock arrives up to 0.8 ns after the synchroniser's because the clock tree is
+not balanced across the gates. The clock gates' enables meet their setup and
+hold checks (hold 0.20 ns at fast). The macro's inputs hold with 0.83 ns to
+spare at fast, and the strobe to clk crossing takes at most 2.07 ns of its
+10 ns. These path figures were read with ``report_checks`` on the bench's
+layout. The flow bench took about 5 minutes of wall time on two threads.
 
-Power is OpenSTA's estimate with the typical Liberty file, the extracted
-parasitics and its default activity (0.1 transitions per clock period on the
-inputs, propagated through the logic), with clk at 50 MHz and strobe at the
-256 ns laser period. The flip-flops take 57% and the clock tree 38%. Their
-Liberty tables charge most of the flip-flops' internal power to the clock
-edges, so with every input held still the estimate still gives 264 uW. The
-architecture asks that the logic and the channel's 455 uW (channel bench at
-typical) stay below 500 uW together. With this estimate the sum is about
-760 uW, so that budget is missed.
+Power
+-----
+
+Both power figures are OpenSTA's estimate with the typical Liberty file and
+the extracted parasitics, with clk at 50 MHz and strobe at the 256 ns laser
+period. They differ in the activity.
+
+``power_uw`` takes the activity of every net from a gate-level run.
+``benches/rtl_activity.sv`` runs the routed netlist with the kit's Verilog
+cell models under Icarus, around the real-number model of the macro with the
+typical table (``tests/cases/rtl_tt.txt``). Laser stops arrive every 256 ns
+from 100 ns after enable, the search runs once, and from the second stop after
+cal_done the bench places a photon in each of 40 frames at intervals of 2 to
+242 ns drawn from a fixed sequence. The nets are dumped over those 40 frames
+(10.24 us), and OpenROAD reads the dump with ``read_vcd``. The run must give a
+result or an empty frame for every frame, and every pin of the netlist must
+take its activity from the dump, or the bench fails. The figure is therefore
+the power in conversion, the channel's steady state.
+
+``power_default_uw`` uses OpenSTA's default activity (0.1 transitions per
+clock period on the inputs, propagated through the logic). It passes the full
+clock through both clock gates, so it counts every flip-flop as clocked on
+every edge and shows only the saving of the smaller clock tree.
+
+``kengro_ctrl`` clocks its sequencing and result registers through two
+sg13g2_lgcp_1 gates (logic page, Clock gating), so in conversion only the
+three synchroniser stages, the gates and the root of the clock tree run on
+every reference edge. The synchroniser takes 9.2 uW, the root of the clock
+tree about 6.6 uW and the gates 2.0 uW. The architecture asks that the logic
+and the channel's 455 uW (channel bench at typical) stay below 500 uW
+together, and with ``power_uw`` the sum is about 493 uW. The stock flow gave
+299 uW with the default activity and 285 uW with the gate-level activity
+before the gates and the leaner clock tree (note logic-power).
 
 Not done
 --------
@@ -174,5 +210,8 @@ logic's GDS was not run, and the logic has no configuration of its own in
 sign-off. Both corners use the one nominal
 OpenRCX extraction, not maximum and minimum RC. The skew between cal_start and
 cal_stop at the macro's pins, which adds to the 80 ns calibration window, is
-bounded only by the 2 ns output budget and is not reported. The power has no
-activity from a simulation of the logic.
+bounded only by the 2 ns output budget and is not reported. The gate-level
+activity run has no delays (the cells' specify blocks are not used), so
+glitches are not counted, and it covers one scenario, a photon in every frame
+on the typical table. The power of the search, which runs once after enable,
+is not in ``power_uw``.

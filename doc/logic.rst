@@ -79,6 +79,26 @@ Sequencing
 
 cal_mode falls one period before arm rises, and the macro's start latch only takes a hit edge while arm is high, so a SPAD still above the detector threshold when the gate opens gives no start. A step without a strobe sets ``cal_timeout``.
 
+Clock gating
+------------
+
+The sequencing and search registers and the result registers are clocked through two of the kit's integrated clock gates (sg13g2_lgcp_1), whose latch holds the enable while the clock is low. Each gate is open whenever a register of its group can change, so the logic behaves edge for edge as without the gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Registers
+     - Open when
+   * - sequence_gate
+     - state, periods, trial, toggle_at_start, the outputs to the macro, cal_code, cal_done, cal_timeout
+     - enable high and the state not Convert, or enable low and the state not Idle
+   * - result_gate
+     - code, code_ready, code_bubble, code_overflow, empty_frame
+     - a new capture, or code_ready or empty_frame high
+
+The three synchroniser stages take every reference edge, and the capture register takes every strobe. In conversion the sequencing gate stays closed and the result gate opens for two edges a laser period. Synthesis (``SYNTHESIS`` defined) places the kit cell. Simulation and the lint use a latch and an AND gate with the same function, written in ``kengro_ctrl.sv`` itself, so the logic keeps its two source files. The power in conversion is on the flow page.
+
 Ports
 -----
 

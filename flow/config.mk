@@ -20,9 +20,11 @@ export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS   = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
-# liberty fanout of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 50
+# Liberty fanout of 8 binds the clock tree too. The tree is built of
+# sg13g2_buf_2 and without latency balancing, whose delay buffers would sit on
+# the root that runs through every conversion.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                  -distance_between_buffers 50 -buf_list sg13g2_buf_2 -no_insertion_delay
 
 # no decap cells among the fillers
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

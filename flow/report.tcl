@@ -66,3 +66,16 @@ puts "die_area_um2 = [format %.1f [expr {double([$die dx]) * [$die dy] / $units 
 create_clock -name strobe -period 256.0 [get_ports strobe]
 set_propagated_clock [get_clocks strobe]
 puts "typ_power = [sta::design_power [sta::find_scene typ]]"
+
+# again with the activity of the gate-level conversions
+read_vcd -scope rtl_activity/ctrl $::env(ACTIVITY_VCD)
+set activity_log $::env(REPORTS_DIR)/kengro_activity.rpt
+report_activity_annotation -report_unannotated > $activity_log
+set handle [open $activity_log]
+set activity_text [read $handle]
+close $handle
+if {![regexp -line {^unannotated\s+(\d+)$} $activity_text -> unannotated]} {
+    set unannotated unknown
+}
+puts "vcd_unannotated_pins = $unannotated"
+puts "typ_power_vcd = [sta::design_power [sta::find_scene typ]]"

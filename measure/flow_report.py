@@ -6,9 +6,13 @@ from pathlib import Path
 
 LINE = re.compile(r"^(\w+) = (.+)$")
 CORNERS = ("slow", "fast")
+POWER_NAMES = ("typ_power", "typ_power_vcd")
 REPORT_NAMES = {
-    "constraint_warnings", "antenna_violations", "unrouted_nets", "cells", "cell_area_um2", "die_area_um2", "typ_power",
+    "constraint_warnings", "antenna_violations", "unrouted_nets", "cells", "cell_area_um2", "die_area_um2",
+    "vcd_unannotated_pins", *POWER_NAMES,
 } | {f"{corner}_{name}" for corner in CORNERS for name in ("setup_slack_ns", "hold_slack_ns", "limit_violations")}
+ACTIVITY_NAMES = ("frames", "results", "empty_frames")
+ACTIVITY_LINE = re.compile(r"^activity (\w+) = (\d+)$")
 
 
 def parse_report(text):
@@ -22,11 +26,17 @@ def parse_report(text):
         if name in found:
             raise ValueError(f"{name} reported twice")
         values = value.split()
-        if name == "typ_power":
-            # internal, switching, leakage and total of the design, then of each group
+        if name in POWER_NAMES:
+            # internal, switching, leakage and total of the design, then of the
+            # sequential, combinational, clock, macro and pad groups
             power = [float(item) for item in values]
-            if len(power) < 4 or len(power) % 4 or not math.isclose(sum(power[:3]), power[3], rel_tol=1e-3):
+            if len(power) != 24 or not all(math.isfinite(item) for item in power):
                 raise ValueError(f"garbled power line: {line!r}")
+            for first in range(0, 24, 4):
+                if not math.isclose(sum(power[first:first + 3]), power[first + 3], rel_tol=1e-3, abs_tol=1e-12):
+                    raise ValueError(f"garbled power line: {line!r}")
+            found[f"{name}_sequential"] = power[7]
+            found[f"{name}_clock"] = power[15]
             values = values[3:4]
         if len(values) != 1:
             raise ValueError(f"garbled line: {line!r}")
@@ -37,6 +47,25 @@ def parse_report(text):
     missing = REPORT_NAMES - set(found)
     if missing:
         raise ValueError(f"report lacks {', '.join(sorted(missing))}")
+    return found
+
+
+def parse_activity(text):
+    """Frame and result counts of benches/rtl_activity.sv, which must account for every frame."""
+    found = {}
+    for line in text.splitlines():
+        match = ACTIVITY_LINE.match(line.strip())
+        if not match or match.group(1) not in ACTIVITY_NAMES:
+            continue
+        if match.group(1) in found:
+            raise ValueError(f"activity {match.group(1)} reported twice")
+        found[match.group(1)] = int(match.group(2))
+    missing = set(ACTIVITY_NAMES) - set(found)
+    if missing:
+        raise ValueError(f"activity run lacks {', '.join(sorted(missing))}")
+    if found["frames"] == 0 or found["results"] + found["empty_frames"] != found["frames"]:
+        raise ValueError(f"activity run gave {found['results']} results and {found['empty_frames']} empty frames "
+                         f"for {found['frames']} frames")
     return found
 
 
@@ -52,9 +81,11 @@ def routing_drc(metrics_text, drc_text):
     return counted
 
 
-def figures(report, drc):
+def figures(report, drc, activity):
     if report["constraint_warnings"] != 0:
         raise ValueError(f"check_setup reports {report['constraint_warnings']:.0f} lines, see kengro_check_setup.rpt")
+    if report["vcd_unannotated_pins"] != 0:
+        raise ValueError(f"{report['vcd_unannotated_pins']:.0f} pins without activity, see kengro_activity.rpt")
     limits = sum(report[f"{corner}_limit_violations"] for corner in CORNERS)
     result = {
         "drc_violations": drc,
@@ -70,14 +101,19 @@ def figures(report, drc):
     result["cells"] = report["cells"]
     result["area_um2"] = report["cell_area_um2"]
     result["die_area_um2"] = report["die_area_um2"]
-    result["power_uw"] = report["typ_power"] * 1e6
+    result["power_uw"] = report["typ_power_vcd"] * 1e6
+    result["power_sequential_uw"] = report["typ_power_vcd_sequential"] * 1e6
+    result["power_clock_uw"] = report["typ_power_vcd_clock"] * 1e6
+    result["power_default_uw"] = report["typ_power"] * 1e6
+    result["activity_frames"] = activity["frames"]
     return result
 
 
 def main(work):
     report = parse_report((work / "report.log").read_text())
     drc = routing_drc((work / "logs" / "5_2_route.json").read_text(), (work / "reports" / "5_route_drc.rpt").read_text())
-    for name, value in figures(report, drc).items():
+    activity = parse_activity((work / "activity.log").read_text())
+    for name, value in figures(report, drc, activity).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -98,12 +98,38 @@ module kengro_ctrl #(
     wire        step_fits    = step_strobed && captured_valid && !captured_ovf
                                && captured_code <= 11'(Threshold);
 
+    // clock gates
+    // Only the synchroniser needs every reference edge in a conversion. The
+    // sequencing registers hold still in Convert and in a disabled Idle, and the
+    // results change only on a new capture or to end a one-period pulse, so each
+    // group is clocked through a gate that is open whenever one of its registers
+    // can change.
+    state_t state;
+    wire    sequence_on = enable ? state != Convert : state != Idle;
+    wire    result_on   = new_capture || code_ready || empty_frame;
+    logic   sequence_clk, result_clk;
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 sequence_gate (.CLK(clk), .GATE(sequence_on), .GCLK(sequence_clk));
+    sg13g2_lgcp_1 result_gate   (.CLK(clk), .GATE(result_on),   .GCLK(result_clk));
+`else
+    logic sequence_open, result_open;
+
+    always_latch
+        if (!clk) begin
+            sequence_open = sequence_on;
+            result_open   = result_on;
+        end
+
+    assign sequence_clk = clk && sequence_open;
+    assign result_clk   = clk && result_open;
+`endif
+
     // sequencing and search
-    state_t     state;
     logic [2:0] periods;
     logic [5:0] trial;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequence_clk or negedge rst_n) begin
         if (!rst_n) begin
             state           <= Idle;
             periods         <= '0;
@@ -199,7 +225,7 @@ module kengro_ctrl #(
     end
 
     // conversion results
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge result_clk or negedge rst_n) begin
         if (!rst_n) begin
             code          <= '0;
             code_ready    <= 1'b0;
