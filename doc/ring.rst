@@ -126,17 +126,17 @@ has to hold at every crossing while the floor moves from 0.26 to 0.62 ns, and a
 wider current range would make the largest step at code 0 grow past 1.8%. The
 largest step is 1.71% (fast, 0 C, 1.32 V), 5% inside the bound. The drawn ring
 is faster than its schematic, and the DAC's base of 44 units places the range
-for it (note layout-ring-speed). Over 5 mismatch samples at typical, on the
-schematic core with the earlier base of 47 units, the largest step was 1.21 to
-1.44% and every sample was monotonic.
+for it (note layout-ring-speed). Over 5 mismatch samples on the drawn core the
+largest step is 1.25 to 1.53% at typical, 0.94 to 1.25% at slow and 1.48 to
+1.76% at fast, and every sample is monotonic.
 
-Mismatch moves the whole range as well. Over the same 5 samples code 0 lies
-between 1.064 and 1.260 ns at typical, mostly from the DAC's reference and
-mirrors, and in runs of 5 samples at the other corners (not rows) code 63
-reached 0.969 ns at slow (sample 4) and code 0 fell to 0.974 ns at fast
-(sample 5). In those samples no code gives 1 ns, and the search would leave
-the LSB up to 3% off. The rows bound the range at the nominal crossings only,
-and this spread stands in the pending list. Start bend is the largest change of the lag of a phase edge against
+Mismatch moves the whole range as well, mostly through the DAC's reference and
+mirrors. Over the same samples code 0 lies between 1.067 and 1.305 ns at
+typical and between 0.967 and 1.158 ns at fast, and code 63 between 0.886 and
+0.991 ns at slow. In fast samples 1 and 5 (code 0 at 0.984 and 0.967 ns) no
+code gives 1 ns, and the search would leave the LSB 1.6% and 3.3% short. The
+rows bound the range at the nominal crossings only, and this spread stands in
+the pending list. Start bend is the largest change of the lag of a phase edge against
 the line through the later edges, from the third transition on, and the first
 period stretch is the first whole period against the mean.
 
@@ -144,8 +144,9 @@ Run: ``signoff sim --samples 0 signoff/kengro.toml tuning --corner
 tt,slow,fast``, which takes each corner's process at the four crossings of
 supply and temperature that the tuning rows name, and each corner on its own,
 on the extracted core. The mismatch figures above come from the same bench
-with 5 samples, on the ring and latch schematics with their estimated wire
-loads and the earlier base of 47 units.
+with 5 samples (``--samples 5``), at typical in the closing CI run and at slow
+and fast in ``signoff sim signoff/kengro.toml tuning --corner slow,fast
+--samples 5``, on the extracted core.
 
 Fine DNL
 --------
