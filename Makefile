@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/channel_logic.sv
 
-.PHONY: all setup rtl layout layout-png channel reset-test test pytest signoff crossings clean
+.PHONY: all setup rtl layout layout-png channel reset-test test pytest signoff crossings clean model model-lint
 
 all: rtl
 
@@ -30,6 +30,21 @@ layout: build/gds/kengro_core.gds build/lvs/kengro_core.sp
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/gds/kengro_core.gds -rd png=doc/kengro_core.png -r layout/kengro_core_png.py
+
+# real-number model: its testbench with the logic, a lint, and the model bench at typical
+MODEL := model/kengro_model.sv rtl/kengro_decode.sv rtl/kengro_ctrl.sv model/kengro_model_tb.sv
+
+build/model/kengro_model_tb.vvp: $(MODEL)
+	mkdir -p build/model
+	iverilog -g2012 -o $@ -s kengro_model_tb $(MODEL)
+
+# several processes drive the model's outputs and its delays come from the table
+model-lint: build/model/kengro_model_tb.vvp
+	verilator --lint-only -Wall -Wno-BLKSEQ -Wno-ZERODLY -Wno-MULTIDRIVEN -Wno-UNUSEDSIGNAL --timing model/kengro_model.sv
+
+model: setup layout model-lint
+	signoff sim signoff/kengro.toml model --corner tt
+	@grep " = " build/signoff/kengro.sim.model/spec/model/tt/command.log
 
 reset-test:
 	mkdir -p build/rtl

@@ -16,8 +16,7 @@ FIRST_RISE = 3
 LAST_RISE = 7
 SKEW_PERIODS = 20
 TARGET_PERIOD_NS = 1.0
-CAL_FIT_FROM_NS = 20.0
-CONVERSION_FIT_FROM = 64
+CAL_FIT_NS = 30.0
 READ_AFTER_STROBE_NS = 0.3
 SETTLE_NS = 1.0
 SCALARS = ["bend_count", "start_latency_hit", "start_latency_cal", "stop_latency_stop",
@@ -231,35 +230,41 @@ def channel_params(pins_file, ring_file, outputs_file, skew, vdd):
             < freezes[1] < strobes[1]):
         raise ValueError("the edges of the calibration run and the conversion are out of order")
 
-    # calibration run: line of its later transitions, and the freeze offset that
-    # centres the reading between the two transitions around the freeze
+    # calibration run: the line of its last 30 ns, and the bend of every
+    # transition from it, which holds the start and the slow drift of the period
     cal_reading, cal_bubble = reading_at(out_time, outputs, strobes[0] + READ_AFTER_STROBE_NS * 1e-9, level)
     moments = ring_transitions(ring_time, ring, level, runs[0] - 50e-12, freezes[0] + SETTLE_NS * 1e-9)
     if abs(len(moments) - cal_reading) > 1:
         raise ValueError(f"{len(moments)} transitions in the calibration run, but the reading is {cal_reading}")
     moments = moments[moments <= freezes[0]]
-    numbers = np.arange(1, len(moments) + 1)
-    late = numbers[moments > runs[0] + CAL_FIT_FROM_NS * 1e-9]
+    count = len(moments)
+    numbers = np.arange(1, count + 1)
+    late = numbers[moments > freezes[0] - CAL_FIT_NS * 1e-9]
     if len(late) < 8 * PHASES:
-        raise ValueError(f"only {len(late)} transitions of the calibration run after {CAL_FIT_FROM_NS} ns")
+        raise ValueError(f"only {len(late)} transitions in the last {CAL_FIT_NS} ns of the calibration run")
     origin, step = fit_line(moments, skew, late)
+    bend = (moments - origin) / step - numbers - skew[numbers % PHASES]
 
-
-    # conversion: origin on the calibration run's slope, bend of every transition
+    # conversion: its own bend, joined to the calibration run's over the last
+    # period of the conversion, and the calibration run's bend after it
     conversion_reading, conversion_bubble = reading_at(out_time, outputs,
                                                        strobes[1] + READ_AFTER_STROBE_NS * 1e-9, level)
     conversion = ring_transitions(ring_time, ring, level, runs[1] - 50e-12, freezes[1] + SETTLE_NS * 1e-9)
     if abs(len(conversion) - conversion_reading) > 1:
         raise ValueError(f"{len(conversion)} transitions in the conversion, but its code is {conversion_reading}")
     conversion = conversion[conversion <= freezes[1]]
-    count = len(conversion)
-    if count < CONVERSION_FIT_FROM + 4 * PHASES:
-        raise ValueError(f"only {count} transitions in the conversion")
-    numbers = np.arange(1, count + 1)
+    joined = len(conversion)
+    if joined < 4 * PHASES:
+        raise ValueError(f"only {joined} transitions in the conversion")
+    if joined >= count:
+        raise ValueError("the conversion is longer than the calibration run whose bend continues it")
+    numbers = np.arange(1, joined + 1)
     ideal = (numbers + skew[numbers % PHASES]) * step
-    settled = numbers >= CONVERSION_FIT_FROM
-    conversion_origin = np.mean(conversion[settled] - ideal[settled])
-    bend = (conversion - conversion_origin - ideal) / step
+    tail = numbers > joined - PHASES
+    conversion_origin = np.mean(conversion[tail] - ideal[tail] - bend[numbers[tail] - 1] * step)
+    start_bend = (conversion - conversion_origin - ideal) / step
+    difference = np.max(np.abs(start_bend - bend[:joined]))
+    bend[:joined] = start_bend
 
     # The freeze follows run's fall by an offset that both readings bound: it
     # lies after the last counted transition and before the next, each taken
@@ -268,8 +273,7 @@ def channel_params(pins_file, ring_file, outputs_file, skew, vdd):
         return origin + (k + skew[k % PHASES]) * step
 
     def conversion_line(k):
-        held = bend[min(k, count) - 1]
-        return conversion_origin + (k + skew[k % PHASES] + held) * step
+        return conversion_origin + (k + skew[k % PHASES] + bend[min(k, count) - 1]) * step
 
     bounds = [(cal_line(cal_reading) - freezes[0], cal_line(cal_reading + 1) - freezes[0]),
               (conversion_line(conversion_reading) - freezes[1], conversion_line(conversion_reading + 1) - freezes[1])]
@@ -282,6 +286,7 @@ def channel_params(pins_file, ring_file, outputs_file, skew, vdd):
 
     freeze = freezes[1] + offset
     model_code = int(np.sum([conversion_line(k) <= freeze for k in range(1, conversion_reading + 3)]))
+    bend = list(bend)
     values = {
         "bend_count": count,
         "start_latency_hit": (conversion_origin - t_hit) * 1e9,
@@ -303,11 +308,12 @@ def channel_params(pins_file, ring_file, outputs_file, skew, vdd):
         "conversion_interval_ns": (t_stop - t_hit) * 1e9,
         "conversion_code": conversion_reading,
         "conversion_model_code": model_code,
+        "start_difference_lsb": float(difference),
         "bubbles": int(cal_bubble) + int(conversion_bubble),
         "dead_ns": (readies[1] - t_stop) * 1e9,
         "cal_dead_ns": (readies[0] - t_cal_stop) * 1e9,
     }
-    return values, list(bend), figures
+    return values, bend, figures
 
 
 # parameter table
@@ -385,7 +391,7 @@ def characterise(folder, header, netlist, vdd, corner, log=print):
         log(f"{name} = {scalars[name]:.6g}")
 
     # The codes deck reads each period just after the ring starts, while the
-    # channel's calibration line spans its last 60 ns, so the table is scaled
+    # channel's calibration line spans its last 30 ns, so the table is scaled
     # by their ratio at the characterised code.
     scale = figures["cal_period_ns"] / (periods[code] * 1e9)
     log(f"period_scale = {scale:.6f}")

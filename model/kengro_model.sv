@@ -151,7 +151,7 @@ module kengro_model (
     logic stopped;
     int   epoch;
     real  origin;
-    int   run_code;
+    logic [5:0] run_code;
 
     function automatic real bend_at(input int k);
         if (bend_count == 0) return 0.0;
