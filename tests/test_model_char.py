@@ -168,3 +168,18 @@ def test_waves_with_a_wrong_header_fail(tmp_path):
     path.write_text("time v(xcore.p0)\n0 0\n0 0.1\n")
     with pytest.raises(ValueError):
         model_char.read_waves(path, ["v(xcore.p0)"])
+
+
+def test_ring_transitions_are_numbered_from_the_reset_state():
+    moments = boundaries(8 * 6, np.zeros(8), start=2e-9)
+    time, phases = ring(moments, moments[-1] + 0.5e-9)
+    found = model_char.ring_transitions(time, phases, 0.6, 1.9e-9, moments[-1] + 0.2e-9)
+    assert len(found) == len(moments)
+    assert found == pytest.approx(moments, abs=1e-13)
+
+
+def test_a_run_that_skips_its_first_code_fails():
+    moments = boundaries(8 * 6, np.zeros(8), start=2e-9)
+    time, phases = ring(moments, moments[-1] + 0.5e-9)
+    with pytest.raises(ValueError):
+        model_char.ring_transitions(time, phases, 0.6, moments[0] + 60e-12, moments[-1] + 0.2e-9)

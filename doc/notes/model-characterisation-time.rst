@@ -1,0 +1,27 @@
+Model bench: time of the period table
+=====================================
+
+What failed
+-----------
+The first codes deck of the model bench ran one transient of about 9 ns for
+each of the 64 DAC codes, as the tuning bench does for its ten codes. On the
+extracted core at typical each code took about 20 s (1.2 s for the operating
+point, the rest for the ring's start at about 1.7 s a nanosecond), so the
+table alone would take 21 min of the bench's run at one corner (scratch run
+of ``benches/model_codes.sp`` at tt, extracted core).
+
+Cause
+-----
+The ring's first nanoseconds are the most expensive part of a transient, and
+every code needs them. A 10 ps step cannot be relaxed, because the period
+itself moves with the step (note model-time-step).
+
+Fix
+---
+The deck now solves the operating point at all 64 codes, which gives vbn for
+each, and runs the ring at codes 0, 8, 16 ... 56 and 63 only. The ring
+frequency is interpolated against vbn with a natural cubic spline, because
+both bias lines follow the one DAC current. Seven codes between the knots
+(4, 12, 20, 36, 44, 52, 60), simulated directly in the same deck, lie within
+0.003% of the spline, against the 0.16% that one code of an 80 ns reading
+stands for. The codes deck takes 4.1 min at typical.
