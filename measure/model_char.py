@@ -270,7 +270,7 @@ def channel_params(pins_file, ring_file, outputs_file, skew, vdd):
     # lies after the last counted transition and before the next, each taken
     # on its run's line. The offset is the middle of what both allow.
     def cal_line(k):
-        return origin + (k + skew[k % PHASES]) * step
+        return origin + (k + skew[k % PHASES] + bend[min(k, count) - 1]) * step
 
     def conversion_line(k):
         return conversion_origin + (k + skew[k % PHASES] + bend[min(k, count) - 1]) * step
@@ -286,6 +286,7 @@ def channel_params(pins_file, ring_file, outputs_file, skew, vdd):
 
     freeze = freezes[1] + offset
     model_code = int(np.sum([conversion_line(k) <= freeze for k in range(1, conversion_reading + 3)]))
+    model_reading = int(np.sum([cal_line(k) <= freezes[0] + offset for k in range(1, cal_reading + 3)]))
     bend = list(bend)
     values = {
         "bend_count": count,
@@ -300,6 +301,7 @@ def channel_params(pins_file, ring_file, outputs_file, skew, vdd):
     }
     figures = {
         "cal_reading": cal_reading,
+        "cal_model_reading": model_reading,
         "cal_window_ns": (t_cal_stop - t_cal_start) * 1e9,
         "cal_period_ns": 8 * step * 1e9,
         "freeze_offset_ps": offset * 1e12,

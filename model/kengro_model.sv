@@ -1,7 +1,6 @@
 `timescale 1ns / 1fs
 
-// Real-number model of the analog macro. Transition k of the ring (k >= 1,
-// the reset state being fine code 0) falls at
+// Transition k of the ring (k >= 1, the reset state being fine code 0) falls at
 //   t_k = origin + (k + skew[k mod 8] + bend[k]) * period[code] / 8
 // and the latched state is that of every phase at the freeze.
 module kengro_model (
@@ -141,6 +140,8 @@ module kengro_model (
         for (int k = 1; k <= MaxBend; k++)
             if (bend_seen[k] != (k <= bend_count))
                 $fatal(1, "kengro_model: %s must give bend 1 to %0d and no other, bend %0d", path, bend_count, k);
+        if (stop_latency_stop < 0.0 || stop_latency_cal < 0.0)
+            $fatal(1, "kengro_model: a stop latency is negative");
         if (!(0.0 <= freeze_to_sample && freeze_to_sample < freeze_to_strobe
               && freeze_to_strobe < freeze_to_reset && freeze_to_reset < freeze_to_ready))
             $fatal(1, "kengro_model: the sequence after the freeze is out of order");
