@@ -1,9 +1,12 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import model_run
+
+CASES = Path(__file__).parent / "cases"
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
                                 reason="Icarus Verilog is not installed")
@@ -103,3 +106,12 @@ def test_code_density_shows_a_late_phase(folder):
     assert np.median(late) == pytest.approx(0.3, abs=0.06)
     assert np.max(np.abs(others)) < 0.15
     assert result["counts"]["bubbles"] == 0
+
+
+def test_search_on_the_typical_table(folder):
+    # table of the model bench at tt on the extracted core, as committed
+    result = model_run.search(CASES / "model_tt.params", folder)
+    assert result["codes"] == [32, 16, 8, 12, 14, 15]
+    assert result["readings"] == [742, 652, 600, 627, 639, 646]
+    assert result["final_code"] == 15
+    assert model_run.reading(CASES / "model_tt.params", 14, folder) == 639
