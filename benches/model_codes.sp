@@ -1,4 +1,4 @@
-kengro model characterisation, bias at every dac code and the ring period at nine of them
+kengro model characterisation, ring period at nine dac codes
 .csparam vddc={vdd}
 
 .subckt binv in out vdd vss
@@ -60,25 +60,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 let half = vddc/2
-
-* bias lines at every code, the ring held in reset
-let code = 0
-repeat 64
-  let k = 0
-  repeat 6
-    let level = vddc * (1 - (floor(code/2^k) - 2*floor(code/2^(k+1))))
-    alter vc$&k dc = $&level
-    let k = k + 1
-  end
-  op
-  let vbn_op = v(vbn)
-  let vbp_op = v(vbp)
-  echo "model_bias code=$&code vbn=$&vbn_op vbp=$&vbp_op"
-  set code_s = "$&code"
-  setplot const
-  destroy all
-  let code = $code_s + 1
-end
 
 * ring period at every eighth code and 63
 * Each window ends a little after the seventh rise of p0, sized from the

@@ -85,7 +85,7 @@ def read_waves(path, names):
 # period at every code
 
 def bias_points(text):
-    """vbn at each of the 64 codes from the model_bias lines of the codes deck."""
+    """vbn at each of the 64 codes from the model_bias lines of the bias deck."""
     points = {}
     for line in text.splitlines():
         match = BIAS_LINE.match(line.strip())
@@ -362,9 +362,9 @@ def characterise(folder, header, netlist, vdd, corner, log=print):
     folder = Path(folder)
     level = vdd / 2
 
-    text = simulate(write_deck(ROOT / "benches/model_codes.sp", folder, header, netlist),
-                    [f"model_code_{code}" for code in PERIOD_CODES])
-    bias = bias_points(text)
+    bias = bias_points(simulate(write_deck(ROOT / "benches/model_bias.sp", folder, header, netlist), []))
+    simulate(write_deck(ROOT / "benches/model_codes.sp", folder, header, netlist),
+             [f"model_code_{code}" for code in PERIOD_CODES])
     measured = {}
     for code in PERIOD_CODES:
         time, (wave,) = read_waves(folder / f"model_code_{code}", ["v(xcore.p0)"])
