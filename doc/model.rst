@@ -38,7 +38,8 @@ state (fine code 0), falls at
 
 where P(c) is the ring period at the DAC code c, σ\ :sub:`j` the offset of the
 boundary of fine code j from its place in the period, and β\ :sub:`k` the bend
-of transition k, held at its last value beyond the table. A stop event
+of transition k, positive where it comes late and held at its last value
+beyond the table. A stop event
 t\ :sub:`p` (stop, or cal_stop in calibration) freezes the ring at
 t\ :sub:`f` = t\ :sub:`p` + λ\ :sub:`stop`. Transition k toggles true phase
 k mod 4, so each of q0 to q3 is the parity of its own transitions before
@@ -92,18 +93,20 @@ Characterisation
 ----------------
 
 ``measure/model_char.py`` writes the table into the run folder of the model
-bench from three decks, each built from a committed template, the corner's
+bench from four decks, each built from a committed template, the corner's
 header and the channel's netlist (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``).
 The extracted core is the netlist's leaf, and bias, sequencer, counter and
 front end are their schematics. Every deck runs with a 10 ps step (note
 model-time-step).
 
-Period table (``benches/model_codes.sp``). The bias and the core with the
-counter's clock load, as in the tuning bench, are solved at the operating
-point of all 64 codes, which gives vbn at each. The ring then runs from reset
-at codes 0, 8 ... 56 and 63, and the period is the mean from the third to the
-seventh rise of p0. The periods of the other codes come from a natural cubic
-spline of ring frequency against vbn (note model-characterisation-time).
+Period table (``benches/model_bias.sp``, ``benches/model_codes.sp``). The
+bias is solved at the operating point of all 64 codes, which gives vbn at
+each. The bias and the core with the counter's clock load, as in the tuning
+bench, then run from reset at codes 0, 8 ... 56 and 63, and the period is the
+mean from the third to the seventh rise of p0. The periods of the other codes
+come from a natural cubic spline of ring frequency against vbn, which lies
+within 0.003% of seven codes simulated between the knots at typical (note
+model-characterisation-time).
 
 Phase boundaries (``benches/model_phases.sp``). At the code whose period lies
 nearest 1 ns, the bias and core run with the latches open, as in the dnl
@@ -174,10 +177,62 @@ code, folder)``, the model's calibration reading at a fixed code.
 Results
 -------
 
-Run: ``signoff sim signoff/kengro.toml model --corner tt`` (and ``--corner
-slow``, ``--corner fast``). Model, parameters from the extracted core.
+Runs: ``signoff sim signoff/kengro.toml model --corner tt``, ``signoff sim
+signoff/kengro.toml model --corner slow --out build/model_slow`` and
+``signoff sim signoff/kengro.toml model --corner fast --out
+build/model_fast``. Model, parameters from the extracted core.
 
-RESULTS_TABLE
+=============================================  ==============  ==============  ==============
+Figure                                         tt              slow            fast
+=============================================  ==============  ==============  ==============
+code characterised (period nearest 1 ns)       14              42              4
+its calibration reading on transistors         639             639             635
+its loss L = 80 ns / (P / 8) - reading (LSB)   1.41            1.07            0.21
+period scale, calibration line over table      1.00041         0.99867         1.00402
+bend of transition 1 (LSB)                     0.22            -0.12           0.83
+start difference, calibration and conversion   0.57 LSB        0.72 LSB        0.01 LSB
+conversion: interval, code on transistors      19.34 ns, 155   18.73 ns, 150   19.46 ns, 155
+conversion: code from the model's equations    155             150             155
+dead time, stop to the end of the reset        5.58 ns         7.45 ns         4.73 ns
+model's search: final code, its reading        15, 646         44, 645         5, 645
+model LSB at that code                         123.70 ps       123.91 ps       124.13 ps
+photons lost in the dead time                  2858            3816            2421
+hits a code, least and mean                    61, 63.3        61, 63.4        59, 63.5
+DNL, codes 1 to 2046                           0.042 LSB       0.135 LSB       0.071 LSB
+INL, at transition                             0.198 at 272    0.191 at 39     0.743 at 176
+bench wall time                                11.5 min        13.2 min        12.3 min
+=============================================  ==============  ==============  ==============
+
+The inl row (at most 1 LSB) is met at every corner, with least margin at
+fast, where the first transition of a conversion lags the line of the later
+ones by 0.83 LSB and the INL follows that bend over the first 200 codes. At
+tt and slow the INL is 0.2 LSB, and the largest DNL is that of code 1 at
+slow, whose lower boundary, the first transition, comes 0.12 LSB early. No
+conversion gave a bubble, and the model's equations give the same code as the
+transistors for the characterisation's own conversion at every corner.
+
+The model's search:
+
+======  ==========================================  =========================================  ==========
+Corner  Trial codes                                 Readings                                   Final code
+======  ==========================================  =========================================  ==========
+tt      32, 16, 8, 12, 14, 15                       742, 652, 600, 627, 639, 646               15
+slow    32, 48, 40, 44, 46, 45                      609, 655, 633, 645, 650, 647               44
+fast    32, 16, 8, 4, 6, 5                          858, 740, 672, 635, 654, 645               5
+======  ==========================================  =========================================  ==========
+
+The logic's threshold is 646, so a trial bit is kept for a reading of at most
+646. The channel bench's search on transistors ends on codes 15, 43 and 5,
+with a 50 ps step that reads about 0.4% lower than the model's 10 ps decks
+(note model-time-step). The comparison of the two belongs to the agreement
+bench.
+
+Of the bench's time at typical, the bias deck takes 3 s, the codes deck
+2.2 min, the phases deck 0.7 min, the channel run 7.3 min and the model's
+search and code density 1.1 min, on one core of a machine shared with other
+runs. The characterisation is over the 10 minutes planned for it, mostly
+from the channel run's 80 ns calibration run and the conversion on about
+400 transistors with a 10 ps step.
 
 Not modelled
 ------------
@@ -207,4 +262,25 @@ schematic and the layout alike, so LVS of the core still matches. Its
 ``[[fault]]`` in ``signoff/kengro.toml`` remakes the layout and must fail
 the inl row.
 
-FAULT_TABLE
+It was checked at typical in a copy of the project with the patch applied and
+``make layout`` run: the copy's core passes DRC and LVS (``signoff run
+signoff/kengro_core.toml --only drc,lvs``), and ``signoff sim
+signoff/kengro.toml model --corner tt`` gives:
+
+=====================================  ===============  ===============
+Figure                                 Design           Planted fault
+=====================================  ===============  ===============
+bend of transition 1                   0.22 LSB         8.54 LSB
+period scale                           1.00041          1.09778
+model's search: final code, LSB        15, 123.70 ps    14, 125.66 ps
+DNL                                    0.042 LSB        0.235 LSB
+INL, at transition                     0.198 at 272     7.995 at 104
+=====================================  ===============  ===============
+
+The first transition of every conversion then comes 8.5 LSB after the line
+of the later ones, and the first periods run about 10% short while the bias
+recovers from the replica's charge, so the INL misses the row by a factor of
+8. Typical was chosen because a run takes
+13 minutes and the bend is large at every corner. The copy ran the branch as
+it stood before the operating points moved into their own deck, which
+changes no figure.

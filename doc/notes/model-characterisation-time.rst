@@ -18,10 +18,11 @@ itself moves with the step (note model-time-step).
 
 Fix
 ---
-The deck now solves the operating point at all 64 codes, which gives vbn for
-each, and runs the ring at codes 0, 8, 16 ... 56 and 63 only. The ring
-frequency is interpolated against vbn with a natural cubic spline, because
-both bias lines follow the one DAC current. Seven codes between the knots
-(4, 12, 20, 36, 44, 52, 60), simulated directly in the same deck, lie within
+A deck of the bias alone (``benches/model_bias.sp``) solves the operating
+point at all 64 codes in about 2 s, which gives vbn for each, and the codes
+deck runs the ring at codes 0, 8, 16 ... 56 and 63 only. The ring frequency
+is interpolated against vbn with a natural cubic spline, because both bias
+lines follow the one DAC current. Seven codes between the knots (4, 12, 20,
+36, 44, 52, 60), simulated directly with the same deck at typical, lie within
 0.003% of the spline, against the 0.16% that one code of an 80 ns reading
-stands for. The codes deck takes 4.1 min at typical.
+stands for. The codes deck takes about 3 min at typical.

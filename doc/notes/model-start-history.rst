@@ -5,9 +5,10 @@ What failed
 -----------
 In the model bench's channel run at typical (code 14) the first transitions
 of the calibration run lead the line of its last 30 ns by 0.35 LSB, while
-those of the conversion 100 ns later lag it by 0.22 LSB, and the two bends
-differ by up to 0.57 LSB (``signoff sim signoff/kengro.toml model --corner
-tt``, start_difference_lsb, extracted core).
+those of the conversion 100 ns later lag it by 0.22 LSB. The two bends differ
+by up to 0.57 LSB at typical, 0.72 LSB at slow and 0.01 LSB at fast
+(start_difference_lsb of ``signoff sim signoff/kengro.toml model --corner
+tt``, and of the same bench at slow and fast, extracted core).
 
 Cause
 -----
