@@ -113,5 +113,5 @@ def test_search_on_the_typical_table(folder):
     result = model_run.search(CASES / "model_tt.params", folder)
     assert result["codes"] == [32, 16, 8, 12, 14, 15]
     assert result["readings"] == [742, 652, 600, 627, 639, 646]
-    assert result["final_code"] == 15
+    assert result["final_code"] == 14
     assert model_run.reading(CASES / "model_tt.params", 14, folder) == 639
