@@ -24,6 +24,7 @@ def measure(folder, header, netlist, vdd, corner):
 
     counts = result["counts"]
     inner = result["hits"][1:-1]
+    np.savetxt(folder / "model_hits.txt", result["hits"], fmt="%d")
     print(f"model_dac_code = {code}")
     print(f"model_lsb_ps = {table[('period', code)] * 1000 / 8:.4f}")
     print(f"density_frame_ns = {result['frame_ns']:.1f}")

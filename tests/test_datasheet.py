@@ -109,3 +109,21 @@ def test_subcircuit_areas_follow_instances(tmp_path):
     path.write_text(".subckt top a b\nx1 a b absent\n.ends\n")
     with pytest.raises(ValueError):
         datasheet.subcircuit_areas([path])
+
+
+def test_model_periods(tmp_path):
+    lines = ["# table"] + [f"period {code} {1.2 - code / 100}" for code in range(64)] + ["skew 0 0.01"]
+    (tmp_path / "model.params").write_text("\n".join(lines) + "\n")
+    periods = datasheet.model_periods(tmp_path)
+    assert periods[0] == pytest.approx(1.2) and periods[63] == pytest.approx(0.57)
+    (tmp_path / "model.params").write_text("\n".join(lines[:-10]) + "\n")
+    with pytest.raises(ValueError):
+        datasheet.model_periods(tmp_path)
+
+
+def test_model_hits(tmp_path):
+    (tmp_path / "model_hits.txt").write_text("\n".join(["63"] * 2048) + "\n")
+    assert datasheet.model_hits(tmp_path).sum() == 63 * 2048
+    (tmp_path / "model_hits.txt").write_text("\n".join(["63"] * 2047) + "\n")
+    with pytest.raises(ValueError):
+        datasheet.model_hits(tmp_path)
