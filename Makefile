@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/channel_logic.sv
 
-.PHONY: all setup rtl layout layout-png channel reset-test test pytest signoff crossings clean
+.PHONY: all setup rtl layout layout-png channel agreement reset-test test pytest signoff crossings clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ layout: build/gds/kengro_core.gds build/lvs/kengro_core.sp
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/gds/kengro_core.gds -rd png=doc/kengro_core.png -r layout/kengro_core_png.py
+
+agreement: setup rtl layout
+	signoff sim signoff/kengro.toml agreement --corner tt
+	@cat build/signoff/kengro.sim.agreement/spec/agreement/tt/command.log
 
 reset-test:
 	mkdir -p build/rtl

@@ -1,0 +1,130 @@
+import numpy as np
+import pytest
+
+from measure import agreement
+from measure.channel import parse_log
+
+VDD = 1.2
+STEP_NS = 0.005
+
+LOG = """\
+kengro step time_ns=185.000 dac_code=32 reading=630 strobed=1 kept=1
+kengro step time_ns=305.000 dac_code=48 reading=668 strobed=1 kept=0
+kengro step time_ns=425.000 dac_code=40 reading=649 strobed=1 kept=0
+kengro step time_ns=545.000 dac_code=36 reading=640 strobed=1 kept=1
+kengro step time_ns=665.000 dac_code=38 reading=645 strobed=1 kept=1
+kengro step time_ns=785.000 dac_code=39 reading=647 strobed=1 kept=0
+kengro calibrated time_ns=805.000 dac_code=38 cal_code=647 timeout=0
+"""
+
+
+def conversion(period_ns, first_period_ns=None, photon_ns=20.0, interval_ns=240.0):
+    """tap0, photon and stop of one conversion; the ring's first rise comes 0.7 ns after the photon."""
+    time = np.arange(0.0, photon_ns + interval_ns + 20.0, STEP_NS)
+    trig = np.where((time > photon_ns) & (time < photon_ns + 1.0), 1.0, 0.0)
+    stop = np.where(time > photon_ns + interval_ns, VDD, 0.0)
+    rises = [photon_ns + 0.7]
+    if first_period_ns:
+        rises += [rises[-1] + first_period_ns for _ in range(3)]
+    while rises[-1] + period_ns < photon_ns + interval_ns:
+        rises.append(rises[-1] + period_ns)
+    tap0 = np.zeros_like(time)
+    for rise in rises:
+        tap0[(time >= rise) & (time < rise + 0.3 * period_ns)] = VDD
+    return time * 1e-9, trig, stop, tap0
+
+
+def test_conversion_period_known_answer():
+    photon, stop, period, periods = agreement.conversion_period(*conversion(1.0), VDD)
+    assert period == pytest.approx(1.0, abs=1e-4)
+    assert stop - photon == pytest.approx(240.0, abs=0.01)
+    assert periods > 200
+    assert agreement.conversion_period(*conversion(1.07), VDD)[2] == pytest.approx(1.07, abs=1e-4)
+
+
+def test_conversion_period_skips_the_start_bend():
+    period = agreement.conversion_period(*conversion(1.0, first_period_ns=1.2), VDD)[2]
+    assert period == pytest.approx(1.0, abs=5e-4)
+
+
+def test_conversion_of_wrong_length_fails():
+    with pytest.raises(ValueError, match="not 240"):
+        agreement.conversion_period(*conversion(1.0, interval_ns=120.0), VDD)
+
+
+def test_conversion_without_photon_or_edges_fails():
+    time, trig, stop, tap0 = conversion(1.0)
+    with pytest.raises(ValueError, match="photon"):
+        agreement.conversion_period(time, 0 * trig, stop, tap0, VDD)
+    with pytest.raises(ValueError, match="no stop"):
+        agreement.conversion_period(time, trig, 0 * stop, tap0, VDD)
+    with pytest.raises(ValueError, match="tap0"):
+        agreement.conversion_period(time, trig, stop, 0 * tap0, VDD)
+
+
+def test_steps_and_final_code_known_answer():
+    steps, final = agreement.transistor_steps(parse_log(LOG))
+    assert [step["dac_code"] for step in steps] == [32, 48, 40, 36, 38, 39]
+    assert [step["reading"] for step in steps] == [630, 668, 649, 640, 645, 647]
+    assert [step["kept"] for step in steps] == [True, False, False, True, True, False]
+    assert final == 38
+
+
+def test_missing_step_fails():
+    text = "\n".join(line for line in LOG.splitlines() if "dac_code=40" not in line)
+    with pytest.raises(ValueError, match="6 search steps"):
+        agreement.transistor_steps(parse_log(text))
+
+
+def test_step_without_strobe_fails():
+    with pytest.raises(ValueError, match="no strobe"):
+        agreement.transistor_steps(parse_log(LOG.replace("reading=640 strobed=1", "reading=640 strobed=0")))
+
+
+def test_missing_calibration_line_fails():
+    text = "\n".join(line for line in LOG.splitlines() if "calibrated" not in line)
+    with pytest.raises(ValueError):
+        agreement.transistor_steps(parse_log(text))
+
+
+def test_garbled_step_fails():
+    with pytest.raises(ValueError):
+        parse_log(LOG.replace("reading=649 ", "reading= "))
+
+
+def test_reading_difference_worst_in_either_order():
+    steps, _ = agreement.transistor_steps(parse_log(LOG))
+    model = {32: 630, 48: 668, 40: 649, 36: 640, 38: 645, 39: 647}
+    assert agreement.reading_difference(steps, model) == 0
+    assert agreement.reading_difference(steps, {**model, 48: 671, 36: 639}) == 3
+    assert agreement.reading_difference(steps, {**model, 48: 669, 36: 643}) == 3
+    assert agreement.reading_difference(steps, {**model, 32: 628}) == 2
+
+
+def test_reading_difference_without_model_code_fails():
+    steps, _ = agreement.transistor_steps(parse_log(LOG))
+    with pytest.raises(ValueError, match="code 39"):
+        agreement.reading_difference(steps, {32: 630, 48: 668, 40: 649, 36: 640, 38: 645})
+
+
+def test_lsb_error_known_answer_and_sign():
+    assert agreement.lsb_error_pct(127.5, 125.0) == pytest.approx(2.0)
+    assert agreement.lsb_error_pct(122.5, 125.0) == pytest.approx(2.0)
+    assert agreement.lsb_error_pct(125.0, 250.0) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        agreement.lsb_error_pct(125.0, 0.0)
+
+
+def test_deck_fills_every_key():
+    text = agreement.deck(".include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.include $ROOT/a.sp\n$ROOT/b",
+                          "/h.spice", "/n.spice", "/root")
+    assert text == ".include /h.spice\n.include /n.spice\n.include /root/a.sp\n/root/b"
+    with pytest.raises(ValueError):
+        agreement.deck(".include $SIGNOFF_HEADER\n", "/h", "/n", "/r")
+
+
+def test_simulation_without_the_compiled_logic_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/agreement.sp").write_text("title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n$ROOT\n")
+    with pytest.raises(ValueError, match="make rtl"):
+        agreement.simulate(tmp_path, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice")
