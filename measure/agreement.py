@@ -93,6 +93,13 @@ def reading_difference(transistor_steps, model_readings):
     return max(differences)
 
 
+def lsb_ps(period_ns):
+    """Calibrated LSB in ps of a ring period in ns: eight phases a period."""
+    if not period_ns > 0:
+        raise ValueError(f"period {period_ns} ns must be positive")
+    return 1000.0 * period_ns / 8
+
+
 def lsb_error_pct(lsb_model_ps, lsb_transistor_ps):
     if not (lsb_model_ps > 0 and lsb_transistor_ps > 0):
         raise ValueError(f"LSBs {lsb_model_ps} and {lsb_transistor_ps} ps must be positive")
@@ -125,7 +132,7 @@ def transistors(folder, root, header, netlist, vdd):
               f"{'kept' if step['kept'] else 'dropped':7s}  period {step_period:.5f} ns")
     print(f"transistor conversion {rows[0][0]:.4f} ns  code {rows[0][1]}  "
           f"period {period:.5f} ns over {periods} periods, the first {SKIPPED_PERIODS} skipped")
-    return steps, final, 1000.0 * period / 8
+    return steps, final, lsb_ps(period)
 
 
 def model(folder, header, netlist, vdd, corner, codes):
@@ -144,7 +151,9 @@ def model(folder, header, netlist, vdd, corner, codes):
               f"period {periods[code]:.5f} ns")
     readings = {code: model_run.reading(params, code, folder) for code in sorted(set(codes))}
     final = searched["final_code"]
-    return final, 1000.0 * periods[final] / 8, readings, periods
+    if final not in periods:
+        raise ValueError(f"no model period at code {final}")
+    return final, lsb_ps(periods[final]), readings, periods
 
 
 def measure(folder, vdd):

@@ -128,3 +128,38 @@ def test_simulation_without_the_compiled_logic_fails(tmp_path):
     (tmp_path / "benches/agreement.sp").write_text("title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n$ROOT\n")
     with pytest.raises(ValueError, match="make rtl"):
         agreement.simulate(tmp_path, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice")
+
+
+def test_lsb_known_answer():
+    assert agreement.lsb_ps(1.0) == pytest.approx(125.0)
+    assert agreement.lsb_ps(0.98959) == pytest.approx(123.69875)
+    with pytest.raises(ValueError):
+        agreement.lsb_ps(0.0)
+
+
+def fake_model(monkeypatch, final_code):
+    from measure import model_char, model_run
+
+    periods = {code: 1.2 - 0.005 * code for code in range(64)}
+    monkeypatch.setattr(model_char, "characterise", lambda folder, *args, **kwargs: ("table", 14, {}))
+    monkeypatch.setattr(model_char, "read_table",
+                        lambda path: {**{("period", c): p for c, p in periods.items()}, ("skew", 0): 0.0})
+    monkeypatch.setattr(model_run, "search", lambda params, folder: {
+        "codes": [32, 16, 24, 28, 30, 31], "readings": [700, 610, 650, 660, 670, 680],
+        "kept": [False, True, True, True, True, False], "final_code": final_code, "timeout": False})
+    monkeypatch.setattr(model_run, "reading", lambda params, code, folder: 500 + code)
+    return periods
+
+
+def test_model_lsb_from_the_model_final_code(monkeypatch, tmp_path):
+    periods = fake_model(monkeypatch, 30)
+    final, lsb, readings, _ = agreement.model(tmp_path / "model", "h", "n", 1.2, "tt", [32, 16, 40])
+    assert final == 30
+    assert lsb == pytest.approx(1000 * periods[30] / 8)
+    assert readings == {16: 516, 32: 532, 40: 540}
+
+
+def test_model_final_code_outside_the_table_fails(monkeypatch, tmp_path):
+    fake_model(monkeypatch, 64)
+    with pytest.raises(ValueError, match="code 64"):
+        agreement.model(tmp_path / "model", "h", "n", 1.2, "tt", [32])
