@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kengro_decode.sv rtl/kengro_ctrl.sv benches/channel_logic.sv
 
-.PHONY: all setup rtl lint layout layout-png datasheet channel reset-test rtl-test flow model model-lint test pytest signoff crossings clean
+.PHONY: all setup rtl lint layout layout-png datasheet channel agreement reset-test rtl-test flow model model-lint test pytest signoff crossings clean
 
 all: rtl
 
@@ -76,6 +76,10 @@ model-lint: build/model/kengro_model_tb.vvp
 model: setup layout model-lint
 	signoff sim signoff/kengro.toml model --corner tt
 	@grep " = " build/signoff/kengro.sim.model/spec/model/tt/command.log
+
+agreement: setup rtl layout
+	signoff sim signoff/kengro.toml agreement --corner tt
+	@cat build/signoff/kengro.sim.agreement/spec/agreement/tt/command.log
 
 reset-test:
 	mkdir -p build/rtl
