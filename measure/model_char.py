@@ -181,6 +181,19 @@ def edges(time, wave, level, edge, name, count):
     return times
 
 
+def first_after(time, wave, level, edge, name, moments):
+    """The first edge of a wave after each of the given moments; an edge before the
+    first moment, such as the settling from the operating point, is passed over."""
+    times = crossings(time, wave, level, edge)
+    found = []
+    for moment in moments:
+        later = times[times > moment]
+        if len(later) == 0:
+            raise ValueError(f"{name} has no {edge} edge after {moment * 1e9:.3f} ns")
+        found.append(later[0])
+    return np.array(found)
+
+
 def reading_at(time, outputs, moment, level):
     """Channel code from q, count and ovf read at a moment."""
     bits = [int(np.interp(moment, time, wave) > level) for wave in outputs]
@@ -225,7 +238,7 @@ def channel_params(pins_file, ring_file, outputs_file, skew, vdd):
     samples = edges(time, sample, level, "rise", "sample", 2)
     strobes = edges(time, strobe, level, "rise", "strobe", 2)
     resets = edges(time, valid, level, "fall", "valid", 2)
-    readies = edges(time, done, level, "fall", "done", 2)
+    readies = first_after(time, done, level, "fall", "done", strobes)
     if not (t_cal_start < runs[0] < t_cal_stop < freezes[0] < strobes[0] < t_hit < runs[1] < t_stop
             < freezes[1] < strobes[1]):
         raise ValueError("the edges of the calibration run and the conversion are out of order")

@@ -183,3 +183,12 @@ def test_a_run_that_skips_its_first_code_fails():
     time, phases = ring(moments, moments[-1] + 0.5e-9)
     with pytest.raises(ValueError):
         model_char.ring_transitions(time, phases, 0.6, moments[0] + 60e-12, moments[-1] + 0.2e-9)
+
+
+def test_first_edge_after_each_moment():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.where((time < 1e-9) | ((time > 4e-9) & (time < 5e-9)) | ((time > 7e-9) & (time < 8e-9)), 1.2, 0.0)
+    found = model_char.first_after(time, wave, 0.6, "fall", "done", [3e-9, 6e-9])
+    assert found * 1e9 == pytest.approx([5.0, 8.0], abs=0.02)
+    with pytest.raises(ValueError):
+        model_char.first_after(time, wave, 0.6, "fall", "done", [3e-9, 9e-9])
