@@ -100,6 +100,9 @@ Results
 -------
 
 Transistors: extracted core. Model: parameters from the extracted core.
+Run: the agreement bench of the closing CI run (``.ci/run``, ``signoff run
+signoff/kengro.toml``), the same as ``signoff sim signoff/kengro.toml
+agreement --corner tt,slow,fast``.
 
 .. list-table::
    :header-rows: 1
@@ -109,33 +112,29 @@ Transistors: extracted core. Model: parameters from the extracted core.
      - slow
      - fast
    * - transistor_code
-     - 15
+     - 14
      - 43
      - 5
    * - model_code
-     - 15
+     - 14
      - 44
      - 5
    * - lsb_transistor_ps
-     - 123.755
+     - 124.976
      - 124.527
      - 124.070
    * - lsb_model_ps
-     - 123.699
-     - 123.903
-     - 124.118
+     - 124.922
+     - 123.906
+     - 124.125
    * - lsb_error_pct (model_agreement, at most 2.0)
-     - 0.046
-     - 0.501
-     - 0.038
+     - 0.043
+     - 0.498
+     - 0.044
    * - reading_difference_max (agreement_readings, at most 1)
      - 1
      - 10, missed
      - 1
-
-Runs: ``signoff sim signoff/kengro.toml agreement --corner tt``,
-``signoff sim signoff/kengro.toml agreement --corner slow --out build/agreement_slow``
-and ``signoff sim signoff/kengro.toml agreement --corner fast --out build/agreement_fast``.
 
 The readings of the six steps, transistors against model, at the transistors'
 trial codes:
@@ -184,6 +183,13 @@ tt       49.9 min     12.3 min           62.3 min
 slow     40.9 min     13.3 min           54.2 min
 fast     52.8 min     10.1 min           62.9 min
 =======  ===========  =================  ========
+
+In the closing CI run, with eight runs sharing the cores, the whole bench took
+57.2 min at tt, 47.0 min at slow and 62.8 min at fast. The split above is from
+the first runs of the bench, ``signoff sim signoff/kengro.toml agreement
+--corner tt`` and the same at slow and fast, with the earlier threshold of
+646, whose searches and readings are those of the table above except that the
+transistors and the model both ended on code 15 at tt.
 
 These are wall times on the 8-core machine shared with other simulations. The
 transistor run simulates 1.23 us, with the ring running for 720 ns (six

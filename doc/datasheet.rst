@@ -154,8 +154,36 @@ The drawn core is measured on its layout. The other blocks are not drawn, so the
 Power
 -----
 
+The power row of the specification is taken on the macro's transistors in the channel bench, on both supplies over a 256 ns frame that converts a 240 ns interval, after the search. The logic's share comes from the stock flow: OpenSTA's estimate on the routed layout with the typical Liberty file, with the activity of a gate-level run of 40 conversions (flow page, Power).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at typical
+     - Source
+   * - analog macro, vdd and vddh
+     - 451 uW
+     - channel bench, extracted core
+   * - logic ``kengro_ctrl``, in conversion
+     - 38.4 uW
+     - flow bench, routed layout, gate-level activity
+   * - channel with its logic
+     - 489 uW
+     - sum
+
+With OpenSTA's default activity the logic's estimate is 232 uW, because that activity passes the full clock through the logic's clock gates. Within the macro the ring, the latch cells and the bias draw more than their shares of the architecture's budget (README, Power), and the macro as a whole stays below the row.
+
 Curves
 ------
+
+Ring period against DAC code at the three corners, from the model bench's characterisation on the extracted core (nine codes simulated, the others interpolated on the bias's own operating points, model page). The dashed line is the 1 ns that the search aims for.
+
+.. image:: period_code.png
+
+DNL and end-point INL over the 2048 codes by code density on the model, after the model's own search, at the three corners (model bench).
+
+.. image:: linearity.png
 
 Code against interval at the three corners, from the channel bench on the extracted core. The lower plot shows each code's distance from the line through the shortest and longest interval, which is the conversion row's code error.
 
@@ -167,3 +195,5 @@ The drawn core, ring in the middle rows and the eight latch cells around it (lay
 
 Runs
 ----
+
+Every figure of this datasheet comes from the CI run of the project (``.ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/kengro.toml`` and ``signoff/kengro_core.toml``) at commit 906f525, unless a section names another run. The tables of results, LSB and area and the plots are written by ``measure/datasheet.py`` from that run's folders (``make datasheet`` reads the tree's own ``build/signoff``, and ``--run`` and ``--core`` name other folders), and the layout picture by ``make layout-png``. The model's figures are from the model, with its parameters characterised on the extracted core at the same corner. The rows that stand open are listed in ``signoff/pending`` and in the README.

@@ -31,7 +31,7 @@ The plan was read against the specification before design work, by working concr
      - Intervals below about 0.65 ns miss their stop and wrap the counter; a dead time near 7.8 ns at slow swallows a 250 ns interval in a 256 ns frame.
      - serious
      - Every stop edge sets the stop latch and run is started and not stopped, so a photon just before the stop gives a small code. The post-stop sequence runs after every stop, with valid high only when a start came first. The power frame holds a 240 ns interval.
-     - channel bench with a stop 2.0625 ns after its photon, which converts in under 1 ns; dead time (6.3 ns at typical) from the edge bench.
+     - channel bench with a stop 2.0625 ns after its photon, which converts in under 1 ns; dead time at every corner from the edge bench; the model bench's code density over all 2048 codes in frames of 256 ns plus the longest dead time plus a margin.
    * - 5
      - Masks in the start clock path give false starts: gating during a conversion, a photon during the wait after ungating, or a start left set before enable.
      - serious
@@ -120,8 +120,8 @@ The plan was read against the specification before design work, by working concr
    * - 16
      - Model and transistors whose searches end one code apart differ by a whole step, up to 2.5% near code 0 at fast.
      - serious
-     - Steps of at most 1.8% over the codes at every crossing (largest 1.71% on the extracted core); the model and its agreement bench are not built yet.
-     - tuning_step rows; the agreement bench is not built yet.
+     - Steps of at most 1.8% over the codes at every crossing (largest 1.71% on the extracted core). The model is characterised on the channel's netlist at the same corner, L included, and the transistors' LSB for the row is taken from the tap0 period over a 240 ns conversion. At slow the bias's overshoot after a code step lifts the transistors' early trial readings up to 10 codes above the model's, which stands open (note agreement-bias-step).
+     - tuning_step rows; agreement bench at every corner with both final codes and the largest reading difference.
    * - 17
      - At slow every stop after calibration strobed with valid low, so photons were lost.
      - serious

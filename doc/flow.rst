@@ -191,9 +191,9 @@ every edge and shows only the saving of the smaller clock tree.
 sg13g2_lgcp_1 gates (logic page, Clock gating), so in conversion only the
 three synchroniser stages, the gates and the root of the clock tree run on
 every reference edge. The synchroniser takes 9.2 uW, the root of the clock
-tree about 6.6 uW and the gates 2.0 uW. The architecture asks that the logic
-and the channel's 455 uW (channel bench at typical) stay below 500 uW
-together, and with ``power_uw`` the sum is about 493 uW. The stock flow gave
+tree about 6.6 uW and the gates 2.0 uW. The specification's power row of
+0.5 mW at typical is judged on the macro's transistors (455 uW in the channel
+bench), and with the logic's ``power_uw`` beside it the sum is about 493 uW. The stock flow gave
 299 uW with the default activity and 285 uW with the gate-level activity
 before the gates and the leaner clock tree (note logic-power).
 

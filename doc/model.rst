@@ -177,10 +177,9 @@ code, folder)``, the model's calibration reading at a fixed code.
 Results
 -------
 
-Runs: ``signoff sim signoff/kengro.toml model --corner tt``, ``signoff sim
-signoff/kengro.toml model --corner slow --out build/model_slow`` and
-``signoff sim signoff/kengro.toml model --corner fast --out
-build/model_fast``. Model, parameters from the extracted core.
+Run: the model bench of the closing CI run (``.ci/run``, ``signoff run
+signoff/kengro.toml``), the same as ``signoff sim signoff/kengro.toml model
+--corner tt,slow,fast``. Model, parameters from the extracted core.
 
 =============================================  ==============  ==============  ==============
 Figure                                         tt              slow            fast
@@ -194,13 +193,13 @@ start difference, calibration and conversion   0.57 LSB        0.72 LSB        0
 conversion: interval, code on transistors      19.34 ns, 155   18.73 ns, 150   19.46 ns, 155
 conversion: code from the model's equations    155             150             155
 dead time, stop to the end of the reset        5.58 ns         7.45 ns         4.73 ns
-model's search: final code, its reading        15, 646         44, 645         5, 645
-model LSB at that code                         123.70 ps       123.91 ps       124.13 ps
+model's search: final code, its reading        14, 639         44, 645         5, 645
+model LSB at that code                         124.92 ps       123.91 ps       124.13 ps
 photons lost in the dead time                  2858            3816            2421
-hits a code, least and mean                    61, 63.3        61, 63.4        59, 63.5
-DNL, codes 1 to 2046                           0.042 LSB       0.135 LSB       0.071 LSB
-INL, at transition                             0.198 at 272    0.191 at 39     0.743 at 176
-bench wall time                                11.5 min        13.2 min        12.3 min
+hits a code, least and mean                    61, 64.0        61, 63.4        59, 63.5
+DNL, codes 1 to 2046                           0.048 LSB       0.135 LSB       0.071 LSB
+INL, at transition                             0.206 at 320    0.191 at 39     0.743 at 176
+bench wall time in CI                          12.3 min        12.5 min        12.1 min
 =============================================  ==============  ==============  ==============
 
 The inl row (at most 1 LSB) is met at every corner, with least margin at
@@ -216,16 +215,15 @@ The model's search:
 ======  ==========================================  =========================================  ==========
 Corner  Trial codes                                 Readings                                   Final code
 ======  ==========================================  =========================================  ==========
-tt      32, 16, 8, 12, 14, 15                       742, 652, 600, 627, 639, 646               15
+tt      32, 16, 8, 12, 14, 15                       742, 652, 600, 627, 639, 646               14
 slow    32, 48, 40, 44, 46, 45                      609, 655, 633, 645, 650, 647               44
 fast    32, 16, 8, 4, 6, 5                          858, 740, 672, 635, 654, 645               5
 ======  ==========================================  =========================================  ==========
 
-The logic's threshold is 646, so a trial bit is kept for a reading of at most
-646. The channel bench's search on transistors ends on codes 15, 43 and 5,
-with a 50 ps step that reads about 0.4% lower than the model's 10 ps decks
-(note model-time-step). The comparison of the two belongs to the agreement
-bench.
+The logic's threshold is 645, so a trial bit is kept for a reading of at most
+645. The channel bench's search on transistors, with a 50 ps step that reads
+about 0.4% lower than the model's 10 ps decks (note model-time-step), is in
+the README, and the comparison of the two belongs to the agreement bench.
 
 Of the bench's time at typical, the bias deck takes 3 s, the codes deck
 2.2 min, the phases deck 0.7 min, the channel run 7.3 min and the model's

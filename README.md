@@ -1,6 +1,6 @@
 # kengro
 
-kengro is an 11-bit photon-timing channel for a wearable fluorescence-lifetime sensor on IHP SG13G2. The avalanche of a stacked SPAD starts a gated, current-starved ring oscillator, and the laser-synchronous stop freezes it. The eight ring phases, 125 ps apart, give the three fine bits, and an 8-bit count of the 1 ns ring periods gives the coarse bits, so 2048 codes cover 256 ns. At start-up the logic counts the ring against the 50 MHz reference and searches the 6-bit DAC code that sets the ring's starving current. This release is the whole channel at transistor level with the search in the logic, judged at the typical, slow and fast corners, and the ring and latch cells drawn as one core. The real-number model, the logic's testbench and flow, and the datasheet follow.
+kengro is an 11-bit photon-timing channel for a wearable fluorescence-lifetime sensor on IHP SG13G2. The avalanche of a stacked SPAD starts a gated, current-starved ring oscillator, and the laser-synchronous stop freezes it. The eight ring phases, 125 ps apart, give the three fine bits, and an 8-bit count of the 1 ns ring periods gives the coarse bits, so 2048 codes cover 256 ns. At start-up the logic counts the ring against the 50 MHz reference and searches the 6-bit DAC code that sets the ring's starving current. This release is the whole channel at transistor level with the search in the logic, judged at the typical, slow and fast corners, with the ring and latch cells drawn as one core. A real-number model of the macro, characterised at each corner on the same netlist, gives the linearity over all 2048 codes and is held against the transistors on the calibrated LSB. The logic has a self-checking testbench around the model and goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
              vddh                              vdd
@@ -20,15 +20,21 @@ The drawn core (ring and latch cells) is the channel's leaf, so every bench that
 
 | Row | Limit | tt | slow | fast | Worst margin | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| conversion_typical, conversion | 1.5 LSB | 0.98 LSB | 0.14 LSB | 0.31 LSB | 35% | channel | extracted core |
-| lsb | 121.25 to 128.75 ps | 124.0 ps | 124.5 ps | 124.0 ps | 74% | channel | extracted core |
+| conversion_typical, conversion | 1.5 LSB | 0.93 LSB | 0.14 LSB | 0.31 LSB | 38% | channel | extracted core |
+| lsb | 121.25 to 128.75 ps | 124.5 ps | 124.5 ps | 124.0 ps | 74% | channel | extracted core |
 | calibration_time | 1000 ns | 795 ns | 795 ns | 795 ns | 20% | channel | extracted core |
-| power (typical only) | 500 uW | 455 uW |  |  | 9% | channel | extracted core |
+| power (typical only) | 500 uW | 451 uW |  |  | 10% | channel | extracted core |
 | fine_dnl, 5 mismatch samples | 0.4 LSB | 0.046 LSB | 0.040 LSB | 0.073 LSB | 82% | dnl | extracted core |
 | rearm, 3 V excess | 50 ns | 26.6 ns | 28.8 ns | 25.3 ns | 42% | rearm | schematic |
 | precision (stretch), .noise estimate | 0.5 LSB | 0.158 LSB | 0.167 LSB | 0.190 LSB | 62% | noise | schematic |
-| inl, model_agreement, logic_bench, flow rows |  | not built | not built | not built |  | model, agreement, rtl, flow |  |
+| inl, code density over 2048 codes | 1 LSB | 0.21 LSB | 0.19 LSB | 0.74 LSB | 26% | model | model, parameters from the extracted core |
+| model_agreement, calibrated LSB | 2% | 0.043% | 0.50% | 0.044% | 75% | agreement | extracted core and model |
+| agreement_readings, six trial readings | 1 code | 1 | 10 | 1 | missed, pending | agreement | extracted core and model |
+| logic_bench | 0 failures | 0 |  |  |  | rtl (no corner) | logic and model |
 | logic_reset | 0 | 0 |  |  |  | reset (no corner) | logic |
+| flow_violations | 0 | 0 |  |  |  | flow (times slow and fast) | logic, routed |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 ns | 0.423 ns |  |  |  | flow | logic, routed |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.097 ns |  |  |  | flow | logic, routed |
 | false_starts, lost_conversions, calibration_stops | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |  | modes | extracted core |
 | edge_step, edge_monotonic | 1 LSB, monotonic | 1, yes | 1, yes | 1, yes |  | edge | extracted core |
 | strobe_hold | at least 1.0 ns | 1.56 ns | 2.14 ns | 1.30 ns | 30% | edge | extracted core |
@@ -53,39 +59,44 @@ The channel bench runs the whole calibration search in the same run, with laser 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| DAC code found | 15 | 43 | 5 |
-| reading at that code, 80 ns | 646 | 643 | 645 |
-| L, reading lost to the latencies | 0.16 | 0.02 | -0.48 |
-| least-squares code error (LSB) | 0.62 | 0.12 | 0.20 |
+| DAC code found | 14 | 43 | 5 |
+| reading at that code, 80 ns | 640 | 643 | 645 |
+| L, reading lost to the latencies | 0.15 | 0.02 | -0.47 |
+| least-squares code error (LSB) | 0.81 | 0.12 | 0.20 |
 | bubbles | 0 | 0 | 0 |
-| power over the frame (uW), a row at tt only | 455 | 348 | 618 |
+| power over the frame (uW), a row at tt only | 451 | 348 | 618 |
 
 The intervals of the channel bench and their codes:
 
 | Photon to stop | tt | slow | fast |
 |---|---|---|---|
 | 1.8436 ns | 7 | 4 | 8 |
-| 2.0936 ns | 10 | 6 | 10 |
+| 2.0935 ns | 9 | 6 | 10 |
 | 2.4685 ns | 12 | 9 | 13 |
-| 3.3435 ns | 20 | 16 | 20 |
-| 3.7185 ns | 23 | 19 | 23 |
-| 4.8311 ns | 32 | 28 | 32 |
-| 6.4561 ns | 45 | 41 | 45 |
-| 6.9685 ns | 49 | 45 | 49 |
-| 35.3435 ns | 278 | 273 | 278 |
-| 130.0310 ns | 1043 | 1033 | 1041 |
-| 240.0311 ns | 1932 | 1916 | 1928 |
+| 3.3436 ns | 19 | 16 | 20 |
+| 3.7185 ns | 22 | 19 | 23 |
+| 4.8311 ns | 31 | 28 | 32 |
+| 6.4560 ns | 44 | 41 | 45 |
+| 6.9685 ns | 48 | 45 | 49 |
+| 35.3436 ns | 276 | 273 | 278 |
+| 130.0310 ns | 1033 | 1033 | 1041 |
+| 240.0310 ns | 1913 | 1916 | 1928 |
 
 The intervals are read from the waveforms (trigger at 0.5 V, stop pin at vdd/2). The code error is taken against the line through the codes of the shortest and longest interval, and the LSB from the pair 3.3 and 35.3 ns, 256 codes apart. At every corner the shortest interval converts after less than one ring period, and no code carries a bubble.
 
 The tuning rows at the 12 crossings are in the ring page, Tuning range. The codes 0 and 63 clear their bounds by about 2% only, which is the most that the window of 1.05 to 0.95 ns leaves when the ring's floor moves from 0.26 to 0.62 ns over the crossings. The drawn core and its checks are in the layout page, and the block pages hold each block's own figures.
 
-Not yet built: the model (rows inl and model_agreement), the logic's testbench (logic_bench), the flow (flow_violations, flow_setup_slack, flow_hold_slack), the second circuit fault and the datasheet (see `signoff/pending`).
+Two rows stand open and are listed in `signoff/pending`: bias_settling (the bias page and note bias-settling-tail) and agreement_readings, the project's own row that the model reproduce each of the transistors' six trial readings within one code. At slow the bias overshoots each code step and returns over about 45 ns, so the transistors' first trials read up to 10 codes above the model, whose periods come from runs with the code set from the start (note agreement-bias-step). The calibrated LSBs still agree within 0.5%. The flow's and testbench's figures at the slow and fast corners are in the flow and logic pages, and the model's and agreement's in their own pages.
 
 ## Commands
 
     make channel    # the channel bench at typical, with its table of intervals and codes
+    make model      # the model bench at typical: characterisation, search and code density
+    make agreement  # the agreement bench at typical
+    make rtl-test   # lint, then the logic's testbench around the model on four parameter tables
+    make flow       # the logic through the stock flow, with violations, slacks, area and power
     make layout     # the drawn core and the schematic that it is matched against
+    make datasheet  # the datasheet's tables and plots from the last signoff runs
     make crossings  # each block's shortest bench at the crossings outside CI (crossings page)
     make test       # the unit tests, then signoff run on every configuration in signoff/
 
@@ -100,10 +111,11 @@ Not yet built: the model (rows inl and model_agreement), the logic's testbench (
 | Icarus Verilog 13 | compiles the logic for d_cosim |
 | KLayout 0.30 | runs the layout script with the kit's PCells, and the kit's DRC deck |
 | Magic and netgen | extraction and LVS of the drawn core, through signoff |
-| Python 3 with numpy and pytest | the benches' post scripts (`measure/`) and their tests |
-| IHP SG13G2 under `$PDK_ROOT` | devices, wire-load capacitors, MIM capacitors, PCells |
-
-OpenROAD is named by the specification for the logic's flow, which is not built yet.
+| Python 3 with numpy and pytest | the benches' post scripts and command benches (`measure/`) and their tests |
+| Verilator 5 | lints the logic (`make lint`, no warning allowed) and the model (`make model-lint`) |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the logic's stock flow on sg13g2_stdcell (`make flow`) |
+| matplotlib | the datasheet's plots (`make datasheet`), outside CI |
+| IHP SG13G2 under `$PDK_ROOT` | devices, wire-load capacitors, MIM capacitors, PCells, standard cells |
 
 ## Files
 
@@ -112,11 +124,13 @@ OpenROAD is named by the specification for the logic's flow, which is not built 
 | `circuits/` | one subcircuit a block: `kengro_frontend`, `kengro_bias`, `kengro_ring`, `kengro_latch`, `kengro_core`, `kengro_counter`, `kengro_seq`, and the top level `kengro` |
 | `layout/` | the script that draws the core, and the one that renders its picture |
 | `rtl/` | the logic, `kengro_ctrl` and `kengro_decode` |
-| `benches/` | ngspice decks, the bench SPAD model and the logic's d_cosim wrapper |
-| `measure/` | post scripts of the channel, dnl, edge and tuning benches |
-| `tests/` | unit tests of `measure/`, and planted faults in `tests/faults/` |
+| `model/` | the real-number model of the macro, `kengro_model`, and its testbench with the logic |
+| `flow/` | the logic's stock OpenROAD flow: settings, constraints and the report script |
+| `benches/` | ngspice decks (the model's characterisation and the agreement run among them), the bench SPAD model, the logic's d_cosim wrapper, its reset test, testbench and activity run |
+| `measure/` | post scripts of the channel, dnl, edge and tuning benches, the model, agreement and flow benches, and the datasheet's tables and plots |
+| `tests/` | unit tests of `measure/`, the logic's parameter tables in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`kengro` of kind models, `kengro_core` of kind analog), the locked limits, the pending list, and the crossings configuration outside CI |
-| `doc/` | block pages, the layout and crossings pages, the design review table and the notes on design failures |
+| `doc/` | the datasheet, block pages, the model, agreement, flow, layout and crossings pages, the design review table and the notes on design failures |
 
 ## Transistors
 
@@ -145,23 +159,28 @@ Block shares at typical against the budget of the architecture, each from the be
 
 The ring, the latch cells and the bias are over their budgets and stand in the pending list. The latch cells grew from 62 uW with the drawn cell's wiring on tapb and n1, the tap inverter in every cell and the wider Schmitt stack that the slow corner needs. At the calibrated 1 ns the ring draws less than at code 32, and the channel as a whole stays below its 500 uW row.
 
+The logic is not part of the power row, which is taken on the macro's transistors. The stock flow gives it 38.4 uW at typical in conversion, from the activity of a gate-level run of its routed netlist over 40 laser frames (flow page, Power), with two clock gates that leave only the synchroniser on every reference edge. With OpenSTA's default activity the estimate is 232 uW, because that activity passes the full clock through the gates. The channel and its logic together draw about 489 uW at typical.
+
 ## Runs
 
-Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone, in which the runs share the cores. Since that run only this README, the pages in `doc/` and the rows of `signoff/pending` without a colon have changed.
+Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone, in which eight runs share the cores at a time. Since that run only this README, the pages in `doc/`, the datasheet's generated tables and plots, and the rows of `signoff/pending` without a colon have changed.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| channel | tt, slow, fast | 37 to 49 min |
-| carry | tt, slow, fast | 5.7 to 7.2 min |
-| edge | tt, slow, fast | 6.6 min |
-| modes | tt, slow, fast | 2.9 to 4.0 min |
-| dnl | 5 mismatch samples at each corner | 3.3 to 3.9 min |
-| tuning | 4 crossings of each corner, typical, 5 samples at typical | 2.7 to 3.2 min |
-| counter | tt, slow, fast, and slow at 1.3 GHz | 2.1 to 2.5 min |
-| bias | tt, slow, fast | 0.8 to 1.0 min |
-| noise | tt, slow, fast | 0.7 min |
+| channel | tt, slow, fast | 49 to 72 min |
+| agreement | tt, slow, fast | 47 to 63 min (about 50 on transistors, 12 of characterisation) |
+| model | tt, slow, fast, and again at each corner under the planted replica fault | 12 min |
+| carry | tt, slow, fast | 8.2 to 10.6 min |
+| edge | tt, slow, fast | 8.7 to 9.4 min |
+| modes | tt, slow, fast | 3.6 to 5.4 min |
+| dnl | 5 mismatch samples at each corner | 4.1 to 5.0 min |
+| tuning | 4 crossings of each corner, typical, 5 samples at typical | 3.8 to 4.4 min |
+| counter | tt, slow, fast, and slow at 1.3 GHz | 3.0 to 3.6 min |
+| flow | once, timing slow and fast | 5.1 min |
+| bias | tt, slow, fast | 1.3 to 1.8 min |
+| noise | tt, slow, fast | 0.9 to 1.0 min |
 | rearm | tt, slow, fast, and again under the planted fault | under 0.5 min |
-| reset | once | under 1 s |
-| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 2.1 min in all |
+| rtl, reset | once each | under 10 s |
+| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | {CORE_MIN} |
 
-The whole of `.ci/run` took 52 min (the kengro configuration 49 min), ending SIGNOFF OPEN on kengro with every failure on the pending list and SIGNOFF PASS on kengro_core, with the three planted faults caught. That is over the 35 to 40 minutes of the plan and the specification's aim of 30. The channel bench on the extracted core sets it: its slowest run takes 49 minutes, against 44 on the schematics, and its time-out is 90 minutes. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
+The benches took 627 CPU-minutes. The whole of `.ci/run` took {CI_MIN} min (the kengro configuration's benches 89 min, its planted faults {FAULT_MIN} min more), ending SIGNOFF OPEN on kengro with every failure on the pending list and SIGNOFF PASS on kengro_core, with the four planted faults caught. That is far over the 35 to 40 minutes of the plan and the specification's aim of 30. The channel and agreement benches on the extracted core set it: both hold the whole channel with the logic for about 1 us of simulated time, and the agreement bench keeps ngspice's truncation tolerance at 1 so that its ring period matches the model's characterisation within 0.05% (note agreement-truncation). The model's planted fault reruns the model bench at every corner. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
