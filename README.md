@@ -181,6 +181,6 @@ Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone, 
 | noise | tt, slow, fast | 0.9 to 1.0 min |
 | rearm | tt, slow, fast, and again under the planted fault | under 0.5 min |
 | rtl, reset | once each | under 10 s |
-| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | {CORE_MIN} |
+| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 2.4 min in all, run on its own after the CI run |
 
-The benches took 627 CPU-minutes. The whole of `.ci/run` took {CI_MIN} min (the kengro configuration's benches 89 min, its planted faults {FAULT_MIN} min more), ending SIGNOFF OPEN on kengro with every failure on the pending list and SIGNOFF PASS on kengro_core, with the four planted faults caught. That is far over the 35 to 40 minutes of the plan and the specification's aim of 30. The channel and agreement benches on the extracted core set it: both hold the whole channel with the logic for about 1 us of simulated time, and the agreement bench keeps ngspice's truncation tolerance at 1 so that its ring period matches the model's characterisation within 0.05% (note agreement-truncation). The model's planted fault reruns the model bench at every corner. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
+The benches took 627 CPU-minutes. The whole of `.ci/run` took 108 min (the kengro configuration's benches 89 min, its planted faults 18 min more) and ended SIGNOFF FAIL on kengro: every row was met or on the pending list, but under the planted replica fault the model bench at fast stopped on a third fall of the sequencer's done node (the settling from the operating point at 1.1 ns), so the fault, which raised the INL to 8.0 and 5.9 LSB at tt and slow, was not counted as caught, and `make test` did not go on to kengro_core. The characterisation now takes the first fall of done after each strobe, and the model bench at fast then gives an INL of 8.57 LSB under the fault on a patched copy and 0.743 LSB on the clean design (`signoff sim signoff/kengro.toml model --corner fast`, 11 min each). kengro_core was run on its own with `signoff run signoff/kengro_core.toml` and ended SIGNOFF PASS. A whole `.ci/run` after the fix has not been made. That is far over the 35 to 40 minutes of the plan and the specification's aim of 30. The channel and agreement benches on the extracted core set it: both hold the whole channel with the logic for about 1 us of simulated time, and the agreement bench keeps ngspice's truncation tolerance at 1 so that its ring period matches the model's characterisation within 0.05% (note agreement-truncation). The model's planted fault reruns the model bench at every corner. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
