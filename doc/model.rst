@@ -282,3 +282,11 @@ recovers from the replica's charge, so the INL misses the row by a factor of
 13 minutes and the bend is large at every corner. The copy ran the branch as
 it stood before the operating points moved into their own deck, which
 changes no figure.
+
+In the closing CI run the fault gave an INL of 8.0 LSB at typical and 5.9 LSB
+at slow, but the bench stopped at fast: under the fault the sequencer's done
+node starts high from the operating point and falls at 1.1 ns, and the
+characterisation expected exactly two falls. It now takes the first fall of
+done after each strobe as the end of that run's dead time, and on a patched
+copy ``signoff sim signoff/kengro.toml model --corner fast`` gives an INL of
+8.57 LSB under the fault, against 0.743 LSB on the design.
