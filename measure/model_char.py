@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import dnl
 from measure.codes import channel_code, fine_code
-from measure.waves import crossings
+from measure.waves import crossings, read_named
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 64
@@ -65,21 +65,7 @@ def simulate(deck, outputs):
     return text
 
 
-def read_waves(path, names):
-    """Time and one wave a name from an ngspice wrdata file written with
-    wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-    if [name.lower() for name in header] != ["time"] + [name.lower() for name in names]:
-        raise ValueError(f"{path}: header {header} does not name time and {names}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
-        raise ValueError(f"{path}: {data.shape} is not a time column and {len(names)} waves")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return data[:, 0], data[:, 1:].T
+read_waves = read_named
 
 
 # period at every code

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.waves import crossings
+from measure.waves import crossings, read_named
 
 NAMES = ["v(run)", "v(xcore.p0)", "v(xcore.p1)", "v(xcore.p2)", "v(xcore.p3)"]
 SKIP_RISES = 3
@@ -17,19 +17,8 @@ def read_run(path):
     The file is an ngspice wrdata file written with wr_singlescale and
     wr_vecnames, naming time, v(run) and v(xcore.p0) to v(xcore.p3).
     """
-    with open(path) as handle:
-        header = handle.readline().split()
-    if [name.lower() for name in header] != ["time"] + NAMES:
-        raise ValueError(f"{path}: header {header} does not name time and {NAMES}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(NAMES) + 1 or data.shape[0] < 2:
-        raise ValueError(f"{path}: {data.shape} is not a time column and {len(NAMES)} waves")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return time, data[:, 1], data[:, 2:].T
+    time, waves = read_named(path, NAMES)
+    return time, waves[0], waves[1:]
 
 
 def period(time, phase, level, end=PERIOD_END):

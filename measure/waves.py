@@ -31,3 +31,20 @@ def crossings(time, value, level, edge):
     before, after = value[index], value[index + 1]
     share = (level - before) / (after - before)
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def read_named(path, names):
+    """Time and one wave a name from an ngspice wrdata file written with
+    wr_singlescale and wr_vecnames, its header naming time and the waves."""
+    with open(path) as handle:
+        header = handle.readline().split()
+    if [name.lower() for name in header] != ["time"] + [name.lower() for name in names]:
+        raise ValueError(f"{path}: header {header} does not name time and {names}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
+        raise ValueError(f"{path}: {data.shape} is not a time column and {len(names)} waves")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
+    return data[:, 0], data[:, 1:].T
