@@ -1,7 +1,7 @@
 kengro datasheet
 ================
 
-kengro is an 11-bit photon-timing channel on IHP SG13G2 for time-correlated single-photon counting. The avalanche of a stacked SPAD starts a gated, current-starved ring oscillator of four pseudo-differential stages, and the laser-synchronous stop freezes it. The eight ring phases, 125 ps apart, are latched into the three fine bits, and an 8-bit ripple count of the 1 ns ring periods gives the coarse bits, so 2048 codes cover 256 ns. At start-up the logic counts the ring against the 50 MHz reference and searches the 6-bit DAC code that sets the ring's starving current, so the LSB is held at 125 ps over process, supply and temperature.
+kengro is an 11-bit photon-timing channel on IHP SG13G2 for time-correlated single-photon counting. The avalanche of a stacked SPAD starts a gated, current-starved ring oscillator of four pseudo-differential stages, and the laser-synchronous stop freezes it. The eight ring phases, 125 ps apart, are latched into the three fine bits, and an 8-bit ripple count of the 1 ns ring periods gives the coarse bits, so 2048 codes cover 256 ns. At start-up the logic counts the ring against the 50 MHz reference and searches the 6-bit DAC code that sets the ring's starving current, so the LSB is set to 125 ps at any process, supply and temperature and holds at the supply and temperature of the last search (Function).
 
 The channel consists of the analog macro ``kengro`` (front end, bias, sequencer, drawn core of ring and latch cells, counter) and the synthesised logic ``kengro_ctrl``.
 
@@ -94,7 +94,7 @@ Function
 
 Between conversions the ring and the counter are held in reset. A rising edge of the SPAD's detector output sets the start latch while arm is high, and the ring runs from the Johnson state just after phase 0 rose. Every stop edge sets the stop latch, so a photon just before the stop gives a small code rather than a missed stop. On stop the starving current is cut, the keepers resolve any stage frozen mid-transition, the phase latches sample, and strobe rises once the counter's ripple has settled. The logic captures q, count, ovf and valid on strobe, decodes the fine code and presents the 11-bit code in the reference domain three reference periods later. A self-timed reset then clears the sequencer, ring, latches and counter.
 
-On enable the logic gates the SPAD, raises cal_mode, clears the macro and searches the DAC code in 6 steps from the MSB. Each step sets its trial bit, waits one reference period for the bias, runs the ring from cal_start to cal_stop four reference periods later, and keeps the bit if the reading is at most the threshold T = 645. The search ends on the code whose 80 ns reading is nearest above 640, within half a frequency step. Laser stops arriving during the search are ignored.
+On enable the logic gates the SPAD, raises cal_mode, clears the macro and searches the DAC code in 6 steps from the MSB. Each step sets its trial bit, waits one reference period for the bias, runs the ring from cal_start to cal_stop four reference periods later, and keeps the bit if the reading is at most the threshold T = 645. The search ends on the code whose 80 ns reading is nearest above 640, within half a frequency step. Laser stops arriving during the search are ignored. The LSB holds at the supply and temperature of the last search. After vdd or the temperature changes, enable must fall and rise again to repeat the search.
 
 Timing
 ------
@@ -136,6 +136,8 @@ Results at every corner
 Every row of the specification and every row of the project's own, the worst figure at each corner from the run named below. The Source column says whether the figure comes from the extracted layout of the drawn core, from schematics, from the model or from the logic. A corner marked "not a row" is outside the row's corners (for example the power row, which stands at typical).
 
 .. include:: datasheet_rows.rst
+
+The fine_dnl figures are the spacing of the ring's phase transitions at the latch inputs, with the latch cells as their load. They leave out the freeze's own offsets, which move each latched code boundary by a different amount, so the DNL of the latched code can be several times larger.
 
 LSB
 ---

@@ -126,73 +126,12 @@ Ports
 
 In ngspice the logic runs through d_cosim under Icarus (``benches/channel_logic.sv`` wraps it and prints each search step, each strobe and each result), with 2 ps on the input bridges and 5 ps in the co-simulation. Its outputs, the DAC code among them, reach the macro through a 60 ps edge, 2 kOhm and 5 fF of wire, and every macro output carries a 2 fF standard-cell input.
 
-Search at typical
------------------
+Search in the channel bench
+---------------------------
 
-The channel bench runs the search with laser stops every 256 ns, three of them inside the search. The post script takes the ring period P from the tap0 rises inside each step's 80 ns window (the first five periods left out) and L = 80 ns / (P / 8) − reading at the step whose period lies nearest 1 ns. Run: ``signoff sim signoff/kengro.toml channel --corner tt``, schematic.
+The channel bench runs the search with laser stops every 256 ns, three of them inside the search. The post script takes the ring period P from the tap0 rises inside each step's 80 ns window (the first five periods left out) and L = 80 ns / (P / 8) − reading at the step whose period lies nearest 1 ns. Run: ``signoff sim signoff/kengro.toml channel --corner tt,slow,fast``, extracted core.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Trial code
-     - Reading
-     - Bit
-     - Period
-   * - 32
-     - 636
-     - kept
-     - 1.00005 ns
-   * - 48
-     - 676
-     - cleared
-     - 0.94266 ns
-   * - 40
-     - 657
-     - cleared
-     - 0.96939 ns
-   * - 36
-     - 648
-     - cleared
-     - 0.98412 ns
-   * - 34
-     - 642
-     - cleared
-     - 0.99202 ns
-   * - 33
-     - 640
-     - kept
-     - 0.99604 ns
-
-The search ends on code 33 with cal_done 795.0 ns after enable, and L = 3.94 from code 32. On that code the channel then converts its eleven intervals with a code error of 1.16 LSB and an LSB of 124.5 ps from the pair 32 ns apart, and draws 318 uW over the power frame.
-
-The same bench at the other corners (``--corner slow``, ``--corner fast``) shows the search and every conversion working with the present ring, whose range does not reach 1 ns there:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Final code
-     - Readings of the six steps
-     - L
-     - cal_done
-     - LSB
-     - Code error
-   * - slow
-     - 63
-     - 450 to 485, every bit kept
-     - 0.97 (code 63, 1.317 ns)
-     - 795.0 ns
-     - 164.1 ps
-     - 0.60 LSB
-   * - fast
-     - 0
-     - 813 to 662, every bit cleared
-     - 4.57 (code 1, 0.960 ns)
-     - 795.0 ns
-     - 121.2 ps
-     - 1.14 LSB
-
-All eleven photons after calibration are converted at both corners. The LSB misses its row at both, because the ring's period is 1.32 ns at code 63 at slow and 0.97 ns at code 0 at fast.
+The figures of that bench in the CI run at commit 906f525 are in the README's calibration table. The search ends on code 14 at typical, 43 at slow and 5 at fast, cal_done follows enable by 795 ns at each corner, all eleven photons after the search are converted, and the LSB meets its row at every corner (124.5, 124.5 and 124.0 ps).
 
 The Icarus reset test (``make reset-test``) reads no unknown output during or after reset, and its planted fault, which leaves cal_code out of the reset, reads 22.
 

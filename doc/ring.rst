@@ -151,12 +151,17 @@ and fast in ``signoff sim signoff/kengro.toml tuning --corner slow,fast
 Fine DNL
 --------
 The latches sample a frozen ring, so a code boundary is where the keepers
-resolve a stage frozen mid-transition, at the crossing of a complementary
-pair. The dnl bench trims the DAC code to the longest period at or above 1 ns,
-runs the core with its latch cells in place and takes the transition of code
-k as the mean of p(k) rising and p(k+4) falling through vdd/2, over 20
-periods (note dnl-latch-delay). Run: ``signoff sim signoff/kengro.toml dnl
---corner tt,slow,fast``, 5 mismatch samples a corner, extracted core.
+resolve a stage frozen mid-transition. The dnl bench trims the DAC code to the
+longest period at or above 1 ns, runs the core with its latch cells in place
+and takes the transition of code k as the mean of p(k) rising and p(k+4)
+falling through vdd/2, over 20 periods (note dnl-latch-delay). Run: ``signoff
+sim signoff/kengro.toml dnl --corner tt,slow,fast``, 5 mismatch samples a
+corner, extracted core.
+
+The figures below, and the fine_dnl row, are the spacing of the ring's phase
+transitions at the latch inputs, with the latch cells as their load. They
+leave out the freeze's own offsets, which move each latched code boundary by a
+different amount, so the DNL of the latched code can be several times larger.
 
 =======  ====================
 Corner   DNL over 5 samples
