@@ -163,7 +163,7 @@ The plan was read against the specification before design work, by working concr
      - The run time of every bench and of the whole check is recorded in the README.
      - README runs section.
    * - 25
-     - At slow a stop very close to a p0 crossing resolves so late that q0 latches high while the count misses its increment: the code reads 8 LSB low, unflagged.
+     - At slow, a stop very close to a p0 crossing resolves so late that q0 latches high but the count misses its increment: 8 LSB low, unflagged.
      - minor
      - None; no row missed.
-     - No project bench.
+     - The edge bench's 2 ps sweep misses it.

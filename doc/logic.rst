@@ -131,7 +131,7 @@ Search in the channel bench
 
 The channel bench runs the search with laser stops every 256 ns, three of them inside the search. The post script takes the ring period P from the tap0 rises inside each step's 80 ns window (the first five periods left out) and L = 80 ns / (P / 8) − reading at the step whose period lies nearest 1 ns. Run: ``signoff sim signoff/kengro.toml channel --corner tt,slow,fast``, extracted core.
 
-The figures of that bench in the CI run at commit 906f525 are in the README's calibration table. The search ends on code 14 at typical, 43 at slow and 5 at fast, cal_done follows enable by 795 ns at each corner, all eleven photons after the search are converted, and the LSB meets its row at every corner (124.5, 124.5 and 124.0 ps).
+Its figures at each corner are in the README's calibration table.
 
 The Icarus reset test (``make reset-test``) reads no unknown output during or after reset, and its planted fault, which leaves cal_code out of the reset, reads 22.
 

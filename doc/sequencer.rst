@@ -72,7 +72,7 @@ Each delay is a ramp of 5 uA, the current of the vseq diode into a foot device o
 
 Times in this table are counted from the freeze. On the drawn core the phase buffers resolve more slowly at slow than on the schematics (2.43 against 1.65 ns), and the dead time leaves no room for both delays (note sequencer-sample-drawn-core). The settle rule is kept, and the window rule is missed at slow: a count edge as late as the slowest resolution, followed by the full 127 to 128 ripple, would settle 0.07 ns after strobe. The carry bench, whose stop comes 42 to 51 ps after the 128th rise of tap0, reads the right count at every corner with its strobe 2.6 times the ripple after that rise at slow, and a stop that falls within the slow-resolution band at that carry is not simulated. The miss stands in the pending list.
 
-The slowest resolution is taken over the edge bench's swept stops at least 8 ps from the code step, and the keepers' time constants fitted on those stops (about 0.36 ns at slow, 0.17 ns at typical) hold only for stops 8 ps or more from the code step. Closer stops resolve more slowly. The latches stay transparent until strobe, but the count takes p0's edge through the tap inverter and the counter, a longer path than q0's. At slow a stop very close to a p0 crossing can resolve so late that q0 is captured high while the count misses its increment, and the code then reads 8 LSB low with no bubble flag. No bench of the project sweeps stops that close, so how often a conversion reads low is not given here. The full ripple is that of the 127 to 128 carry (carry bench).
+The slowest resolution is taken over the edge bench's swept stops at least 8 ps from the code step, and the keepers' time constants fitted on those stops (about 0.36 ns at slow, 0.17 ns at typical) hold only for stops 8 ps or more from the code step. Closer stops resolve more slowly. The latches stay transparent until strobe, but the count takes p0's edge through the tap inverter and the counter, a longer path than q0's. At slow a stop very close to a p0 crossing can resolve so late that q0 is captured high while the count misses its increment, and the code then reads 8 LSB low with no bubble flag. The edge bench's sweep in 2 ps steps does not show how close the stop must come, so how often a conversion reads low is not given here. The full ripple is that of the 127 to 128 carry (carry bench).
 
 The reset pulse ends only after the chain has unwound, 0.08 to 0.32 ns after both latch outputs have crossed vdd/2. In a scratch transient of the edge bench's first run, stopped and started are at ground and startb and stoppedb above 80% of vdd when the reset ends, at every corner, so it is wide enough to clear both latches. The dead time is counted from the stop pin to the end of that pulse, because until then the start latch is held in reset and a hit edge cannot start a conversion.
 

@@ -24,7 +24,7 @@ The drawn core (ring and latch cells) is the channel's leaf, so every bench that
 | lsb | 121.25 to 128.75 ps | 124.5 ps | 124.5 ps | 124.0 ps | 74% | channel | extracted core |
 | calibration_time | 1000 ns | 795 ns | 795 ns | 795 ns | 20% | channel | extracted core |
 | power (typical only) | 500 uW | 451 uW |  |  | 10% | channel | extracted core |
-| fine_dnl, 5 mismatch samples, spacing of the ring's phase transitions without the freeze's offsets (below) | 0.4 LSB | 0.046 LSB | 0.040 LSB | 0.073 LSB | 82% | dnl | extracted core |
+| fine_dnl, 5 mismatch samples (below the table) | 0.4 LSB | 0.046 LSB | 0.040 LSB | 0.073 LSB | 82% | dnl | extracted core |
 | rearm, 3 V excess | 50 ns | 26.6 ns | 28.8 ns | 25.3 ns | 42% | rearm | schematic |
 | precision (stretch), .noise estimate | 0.5 LSB | 0.158 LSB | 0.167 LSB | 0.190 LSB | 62% | noise | schematic |
 | inl, code density over 2048 codes | 1 LSB | 0.21 LSB | 0.19 LSB | 0.74 LSB | 26% | model | model, parameters from the extracted core |
