@@ -68,36 +68,6 @@ option numdgt=9
 save v(q0) v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
 let half = vddc/2
 
-* period at codes 0, 32 and 63
-let codes = vector(3)
-let codes[0] = 0
-let codes[1] = 32
-let codes[2] = 63
-let periods = vector(3)
-let n = 0
-repeat 3
-  let c = codes[n]
-  let k = 0
-  repeat 6
-    let bit = floor(c/2^k) - 2*floor(c/2^(k+1))
-    alterparam b$&k = $&bit
-    let k = k + 1
-  end
-  reset
-  tran 10p 15n
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(q0)=$&half rise=5
-  meas tran tb when v(q0)=$&half rise=8
-  let periods[n] = (tb-ta)/3
-  destroy all
-  let n = n + 1
-end
-let period_c0_ns = periods[0]*1e9
-let period_c32_ns = periods[1]*1e9
-let period_c63_ns = periods[2]*1e9
-print period_c0_ns period_c32_ns period_c63_ns
-
 * trim, msb first, a bit kept while the period stays at or above 1 ns
 let code = 0
 let weight = 32

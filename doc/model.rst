@@ -258,7 +258,8 @@ Planted fault
 bias charge return a gate length of 1.3 um instead of 0.13 um, in the ring
 schematic and the layout alike, so LVS of the core still matches. Its
 ``[[fault]]`` in ``signoff/kengro.toml`` remakes the layout and must fail
-the inl row.
+the inl_typical row, the inl row at typical alone, so that CI runs one model
+bench for it rather than one at each corner (note ci-run-time).
 
 It was checked at typical in a copy of the project with the patch applied and
 ``make layout`` run: the copy's core passes DRC and LVS (``signoff run
@@ -289,4 +290,6 @@ node starts high from the operating point and falls at 1.1 ns, and the
 characterisation expected exactly two falls. It now takes the first fall of
 done after each strobe as the end of that run's dead time, and on a patched
 copy ``signoff sim signoff/kengro.toml model --corner fast`` gives an INL of
-8.57 LSB under the fault, against 0.743 LSB on the design.
+8.57 LSB under the fault, against 0.743 LSB on the design. The CI run on
+commit b33241a, the last to try the fault on the inl row, caught it at every
+corner (5.93 to 8.57 LSB).

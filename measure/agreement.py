@@ -27,23 +27,50 @@ def deck(template, header, netlist, root):
             .replace("$ROOT", str(root)))
 
 
-def simulate(folder, root, header, netlist):
-    """Run the transistor deck in folder; the log of ngspice is returned."""
+def start(folder, root, header, netlist):
+    """Start the transistor deck in folder; the running ngspice and its open log are returned."""
     vvp = root / "build/rtl/channel_logic.vvp"
     if not vvp.is_file():
         raise ValueError(f"{vvp} is missing (make rtl)")
     (folder / "agreement.sp").write_text(deck((root / DECK).read_text(), header, netlist, root))
-    with open(folder / "agreement.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "agreement.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log = open(folder / "agreement.log", "w")
+    try:
+        return subprocess.Popen(["ngspice", "-b", "agreement.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    except OSError:
+        log.close()
+        raise
+
+
+def finish(folder, process, log):
+    """Wait for the transistor deck and return its log; a failed or unfinished run raises."""
+    returncode = process.wait()
+    log.close()
     text = (folder / "agreement.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise ValueError(f"ngspice exited with {result.returncode}")
+    if returncode != 0:
+        raise ValueError(f"ngspice exited with {returncode}")
     if DONE not in text:
         raise ValueError("the transient did not finish")
     for line in text.splitlines():
         if line.lower().startswith("error") or "simulation(s) aborted" in line:
             raise ValueError(f"ngspice: {line.strip()}")
     return text
+
+
+def abandon(process, log):
+    """Stop a transistor deck that is still running, after a failure elsewhere."""
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    log.close()
+
+
+def simulate(folder, root, header, netlist):
+    """Run the transistor deck in folder; the log of ngspice is returned."""
+    process, log = start(folder, root, header, netlist)
+    try:
+        return finish(folder, process, log)
+    finally:
+        abandon(process, log)
 
 
 def conversion_period(time, trig, stop, tap0, vdd):
@@ -113,10 +140,8 @@ def step_periods(waves, steps, vdd):
             for step, window in calibration.step_runs(steps, runs)]
 
 
-def transistors(folder, root, header, netlist, vdd):
-    """Simulate the channel and return its steps, final code and calibrated LSB in ps."""
-    text = simulate(folder, root, header, netlist)
-
+def transistors(folder, text, vdd):
+    """Steps, final code and calibrated LSB in ps of the finished transistor deck in folder."""
     events = parse_log(text)
     steps, final = transistor_steps(events)
     waves = load_wrdata(folder / "agreement.txt", WAVES)
@@ -135,8 +160,8 @@ def transistors(folder, root, header, netlist, vdd):
     return steps, final, lsb_ps(period)
 
 
-def model(folder, header, netlist, vdd, corner, codes):
-    """Characterise the same netlist, run the model's search and read the model at the given codes."""
+def characterised(folder, header, netlist, vdd, corner):
+    """Characterise the same netlist and run the model's search; its table, periods and search are returned."""
     from measure import model_char, model_run
 
     folder.mkdir(exist_ok=True)
@@ -146,6 +171,13 @@ def model(folder, header, netlist, vdd, corner, codes):
     searched = model_run.search(params, folder)
     if len(searched["codes"]) != calibration.STEPS or searched["timeout"]:
         raise ValueError("the model's search did not run six strobed steps")
+    return params, periods, searched
+
+
+def read_model(folder, params, periods, searched, codes):
+    """The model's final code, its calibrated LSB and its readings at the given codes."""
+    from measure import model_run
+
     for code, value, kept in zip(searched["codes"], searched["readings"], searched["kept"]):
         print(f"model step dac_code {code:2d}  reading {value:4d}  {'kept' if kept else 'dropped':7s}  "
               f"period {periods[code]:.5f} ns")
@@ -162,9 +194,18 @@ def measure(folder, vdd):
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
-    steps, transistor_code, lsb_transistor = transistors(folder, root, header, netlist, vdd)
-    model_code, lsb_model, readings, periods = model(folder / "model", header, netlist, vdd, corner,
-                                                     [step["dac_code"] for step in steps])
+    # The model is characterised while the transistor deck runs, the two in
+    # their own folders, so the bench holds a second core for about ten minutes.
+    process, log = start(folder, root, header, netlist)
+    try:
+        params, periods, searched = characterised(folder / "model", header, netlist, vdd, corner)
+        text = finish(folder, process, log)
+    finally:
+        abandon(process, log)
+
+    steps, transistor_code, lsb_transistor = transistors(folder, text, vdd)
+    model_code, lsb_model, readings, periods = read_model(folder / "model", params, periods, searched,
+                                                          [step["dac_code"] for step in steps])
     for step in steps:
         code = step["dac_code"]
         print(f"code {code:2d}  transistors {step['reading']:4d}  model {readings[code]:4d}  "

@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -153,7 +155,8 @@ def fake_model(monkeypatch, final_code):
 
 def test_model_lsb_from_the_model_final_code(monkeypatch, tmp_path):
     periods = fake_model(monkeypatch, 30)
-    final, lsb, readings, _ = agreement.model(tmp_path / "model", "h", "n", 1.2, "tt", [32, 16, 40])
+    found = agreement.characterised(tmp_path / "model", "h", "n", 1.2, "tt")
+    final, lsb, readings, _ = agreement.read_model(tmp_path / "model", *found, [32, 16, 40])
     assert final == 30
     assert lsb == pytest.approx(1000 * periods[30] / 8)
     assert readings == {16: 516, 32: 532, 40: 540}
@@ -161,5 +164,33 @@ def test_model_lsb_from_the_model_final_code(monkeypatch, tmp_path):
 
 def test_model_final_code_outside_the_table_fails(monkeypatch, tmp_path):
     fake_model(monkeypatch, 64)
+    found = agreement.characterised(tmp_path / "model", "h", "n", 1.2, "tt")
     with pytest.raises(ValueError, match="code 64"):
-        agreement.model(tmp_path / "model", "h", "n", 1.2, "tt", [32])
+        agreement.read_model(tmp_path / "model", *found, [32])
+
+
+def shell(tmp_path, line):
+    """A stand-in for the transistor deck: a shell line writing to agreement.log."""
+    log = open(tmp_path / "agreement.log", "w")
+    return subprocess.Popen(["sh", "-c", line], stdout=log, stderr=subprocess.STDOUT), log
+
+
+def test_finished_deck_returns_its_log(tmp_path):
+    text = agreement.finish(tmp_path, *shell(tmp_path, f"echo '{agreement.DONE}'"))
+    assert agreement.DONE in text
+
+
+def test_failed_or_unfinished_deck_fails(tmp_path):
+    with pytest.raises(ValueError, match="exited with 3"):
+        agreement.finish(tmp_path, *shell(tmp_path, f"echo '{agreement.DONE}'; exit 3"))
+    with pytest.raises(ValueError, match="did not finish"):
+        agreement.finish(tmp_path, *shell(tmp_path, "echo partial"))
+    with pytest.raises(ValueError, match="ngspice: Error"):
+        agreement.finish(tmp_path, *shell(tmp_path, f"echo 'Error: no such vector'; echo '{agreement.DONE}'"))
+
+
+def test_abandoned_deck_is_stopped(tmp_path):
+    process, log = shell(tmp_path, "sleep 60")
+    agreement.abandon(process, log)
+    assert process.returncode is not None
+    assert log.closed
