@@ -176,23 +176,27 @@ the agreement_readings row is missed at slow and stands open.
 Run time
 --------
 
-=======  ===========  =================  ========
-Corner   Transistors  Characterisation   Whole
-=======  ===========  =================  ========
-tt       49.9 min     12.3 min           62.3 min
-slow     40.9 min     13.3 min           54.2 min
-fast     52.8 min     10.1 min           62.9 min
-=======  ===========  =================  ========
+The model is characterised while the transistor deck runs, each with one
+thread in its own folder, so the bench holds two cores for about ten minutes
+and takes about as long as its transistor run. In the CI run on commit 3895a3a,
+with eight runs sharing the cores, the whole bench took 48.8 min at tt,
+41.2 min at slow and 50.2 min at fast.
 
-In the closing CI run, with eight runs sharing the cores, the whole bench took
-57.2 min at tt, 47.0 min at slow and 62.8 min at fast. The split above is from
-the first runs of the bench, ``signoff sim signoff/kengro.toml agreement
---corner tt`` and the same at slow and fast, with the earlier threshold of
-646, whose searches and readings are those of the table above except that the
-transistors and the model both ended on code 15 at tt.
+The first runs of the bench, ``signoff sim signoff/kengro.toml agreement
+--corner tt`` and the same at slow and fast, ran the two parts one after the
+other, with the earlier threshold of 646. Their searches and readings are
+those of the table above, except that the transistors and the model both ended
+on code 15 at tt.
 
-These are wall times on the 8-core machine shared with other simulations. The
-transistor run simulates 1.23 us, with the ring running for 720 ns (six
+=======  ===========  =================
+Corner   Transistors  Characterisation
+=======  ===========  =================
+tt       49.9 min     12.3 min
+slow     40.9 min     13.3 min
+fast     52.8 min     10.1 min
+=======  ===========  =================
+
+The transistor run simulates 1.23 us, with the ring running for 720 ns (six
 calibration runs of 80 ns and the 240 ns conversion). It takes 80,000 points,
 about 2.3 times as many as with ngspice's usual truncation tolerance, which the
 ring period cannot afford (note agreement-truncation). The bench's limit is

@@ -12,12 +12,12 @@ Cause
 The file times of that run's folders show where the time went. The agreement
 bench at fast was the last run to start, at 25.6 min, because the runs are
 taken in the order of the specification's rows and the 15 dnl samples and the
-three model benches come before it. It then ran for 60 min alone at the end.
-The planted replica fault reruns its row, inl, at every corner, and each of
-the three faults gets two of the eight cores, so its three model benches of
-10.5 min ran in two rounds, 20 min in all. Each dnl sample also measured the periods of codes 0,
-32 and 63, three of its ten transients, which no row reads and which the
-tuning bench gives.
+three model benches come before it. It then ran for 60 min, the last 9 of them
+alone. The planted replica fault reruns its row, inl, at every corner, and
+each of the three faults gets two of the eight cores, so its three model
+benches of 10.5 min ran in two rounds, 20 min in all. Each dnl sample also
+measured the periods of codes 0, 32 and 63, three of its ten transients, which
+no row reads and which the tuning bench gives.
 
 Attempts that gave nothing
 --------------------------
@@ -45,3 +45,9 @@ Fix
 * The replica fault is tried on the inl_typical row, the inl row at typical
   alone, so it runs one model bench. With the patch it read 7.995 LSB there,
   in 11 min (``signoff run signoff/kengro.toml --only faults`` on a copy).
+
+The next ``.ci/run``, on commit 3895a3a, took 91 min (kengro's benches 77 min,
+its faults 12 min, kengro_core 2.5 min). The agreement bench at fast still
+started last, at 27 min, because the model benches beside the agreement's
+characterisations took 15 min instead of 10.5, and it ended with the channel
+at fast.
