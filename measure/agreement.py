@@ -64,15 +64,6 @@ def abandon(process, log):
     log.close()
 
 
-def simulate(folder, root, header, netlist):
-    """Run the transistor deck in folder; the log of ngspice is returned."""
-    process, log = start(folder, root, header, netlist)
-    try:
-        return finish(folder, process, log)
-    finally:
-        abandon(process, log)
-
-
 def conversion_period(time, trig, stop, tap0, vdd):
     """Photon time, stop time and mean tap0 period of the one conversion, in ns, the start bend left out."""
     photons = 1e9 * crossings(time, trig, 0.5, "rise")
@@ -185,7 +176,7 @@ def read_model(folder, params, periods, searched, codes):
     final = searched["final_code"]
     if final not in periods:
         raise ValueError(f"no model period at code {final}")
-    return final, lsb_ps(periods[final]), readings, periods
+    return final, lsb_ps(periods[final]), readings
 
 
 def measure(folder, vdd):
@@ -204,8 +195,8 @@ def measure(folder, vdd):
         abandon(process, log)
 
     steps, transistor_code, lsb_transistor = transistors(folder, text, vdd)
-    model_code, lsb_model, readings, periods = read_model(folder / "model", params, periods, searched,
-                                                          [step["dac_code"] for step in steps])
+    model_code, lsb_model, readings = read_model(folder / "model", params, periods, searched,
+                                                 [step["dac_code"] for step in steps])
     for step in steps:
         code = step["dac_code"]
         print(f"code {code:2d}  transistors {step['reading']:4d}  model {readings[code]:4d}  "

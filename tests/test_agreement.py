@@ -129,7 +129,7 @@ def test_simulation_without_the_compiled_logic_fails(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/agreement.sp").write_text("title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n$ROOT\n")
     with pytest.raises(ValueError, match="make rtl"):
-        agreement.simulate(tmp_path, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice")
+        agreement.start(tmp_path, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice")
 
 
 def test_lsb_known_answer():
@@ -156,7 +156,7 @@ def fake_model(monkeypatch, final_code):
 def test_model_lsb_from_the_model_final_code(monkeypatch, tmp_path):
     periods = fake_model(monkeypatch, 30)
     found = agreement.characterised(tmp_path / "model", "h", "n", 1.2, "tt")
-    final, lsb, readings, _ = agreement.read_model(tmp_path / "model", *found, [32, 16, 40])
+    final, lsb, readings = agreement.read_model(tmp_path / "model", *found, [32, 16, 40])
     assert final == 30
     assert lsb == pytest.approx(1000 * periods[30] / 8)
     assert readings == {16: 516, 32: 532, 40: 540}
