@@ -51,3 +51,7 @@ its faults 12 min, kengro_core 2.5 min). The agreement bench at fast still
 started last, at 27 min, because the model benches beside the agreement's
 characterisations took 15 min instead of 10.5, and it ended with the channel
 at fast.
+
+The closing ``.ci/run``, on commit 66158cf with the same benches, took 76 min
+(kengro's benches 66 min, its faults 9 min, kengro_core 1.4 min), with the
+agreement bench at fast starting at 23 min.

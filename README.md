@@ -165,26 +165,26 @@ The logic is not part of the power row, which is taken on the macro's transistor
 
 ## Runs
 
-Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone (commit 3895a3a), in which eight runs share the cores at a time and each agreement run holds a second core for about ten minutes. Since that run only this README, the pages in `doc/` and the datasheet's generated row table have changed.
+Wall times on this 8-core machine, from the closing `.ci/run` on a clean clone (commit 66158cf), in which eight runs share the cores at a time and each agreement run holds a second core for about ten minutes. Since that run only this README and a note in `doc/` have changed.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| channel | tt, slow, fast | 55 to 75 min |
-| agreement | tt, slow, fast | 41 to 50 min (transistors, with the characterisation beside them) |
-| model | tt, slow, fast, and again at tt under the planted replica fault | 15 min, 11 min under the fault |
-| edge | tt, slow, fast | 8.0 to 9.8 min |
-| carry | tt, slow, fast | 6.1 to 8.2 min |
-| modes | tt, slow, fast | 5.0 to 6.8 min |
-| flow | once, timing slow and fast | 5.0 min |
-| tuning | 4 crossings of each corner, typical, 5 samples at typical | 3.4 to 4.6 min |
-| dnl | 5 mismatch samples at each corner | 3.6 to 4.1 min |
-| counter | tt, slow, fast, and slow at 1.3 GHz | 2.4 to 2.8 min |
-| bias | tt, slow, fast | 0.9 to 1.5 min |
-| noise | tt, slow, fast | 0.8 min |
+| channel | tt, slow, fast | 46 to 63 min |
+| agreement | tt, slow, fast | 33 to 44 min (transistors, with the characterisation beside them) |
+| model | tt, slow, fast, and again at tt under the planted replica fault | 11 to 12 min |
+| carry | tt, slow, fast | 6.5 to 8.0 min |
+| edge | tt, slow, fast | 6.7 to 7.5 min |
+| modes | tt, slow, fast | 3.9 to 5.3 min |
+| flow | once, timing slow and fast | 4.6 min |
+| dnl | 5 mismatch samples at each corner | 3.3 to 3.8 min |
+| tuning | 4 crossings of each corner, typical, 5 samples at typical | 2.6 to 3.5 min |
+| counter | tt, slow, fast, and slow at 1.3 GHz | 2.2 to 3.0 min |
+| bias | tt, slow, fast | 1.0 to 1.4 min |
+| noise | tt, slow, fast | 0.6 to 0.7 min |
 | rearm | tt, slow, fast, and again under the planted fault | under 0.5 min |
 | rtl, reset | once each | under 10 s |
-| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 2.5 min in all, after kengro |
+| kengro_core | DRC, LVS, extraction, the core bench at three corners, the planted fault | 1.4 min in all, after kengro |
 
-The whole of `.ci/run` took 91 min: kengro's benches 77 min, its planted faults 12 min and kengro_core 2.5 min, with pytest and the builds under a minute. kengro ended SIGNOFF OPEN, with 37 of 39 rows met, bias_settling and agreement_readings on the pending list, and the three planted faults caught. kengro_core ended SIGNOFF PASS. The datasheet's row table, written again from this run, is the same as before but for the new inl_typical row. The CI run on commit b33241a took 108 min here and ran past the 120 minutes that a landing's CI is given (note ci-run-time). Since then the dnl deck leaves out three code periods that no row read, the agreement bench characterises the model while its transistor deck runs, and the replica fault is tried on inl_typical, the inl row at typical alone, where it reads 8.0 LSB. The CI run on b33241a, the last to try it on the inl row, caught it at every corner (5.93 to 8.57 LSB).
+The whole of `.ci/run` took 76 min: kengro's benches 66 min, its planted faults 9 min and kengro_core 1.4 min, with pytest and the builds under a minute. kengro ended SIGNOFF OPEN, with 37 of 39 rows met, bias_settling and agreement_readings on the pending list, and the three planted faults caught. kengro_core ended SIGNOFF PASS. The datasheet's tables and plots, written again from this run, are the same byte for byte as those committed. The run before it, on commit 3895a3a with the same benches, took 91 min, so the machine's own load moves the time by about a fifth. The CI run on commit b33241a took 108 min here and ran past the 120 minutes that a landing's CI is given (note ci-run-time). Since then the dnl deck leaves out three code periods that no row read, the agreement bench characterises the model while its transistor deck runs, and the replica fault is tried on inl_typical, the inl row at typical alone, where it reads 8.0 LSB. The CI run on b33241a, the last to try it on the inl row, caught it at every corner (5.93 to 8.57 LSB).
 
-That is far over the 35 to 40 minutes of the plan and the specification's aim of 30. The channel and agreement benches on the extracted core set it. Both hold the whole channel with the logic for about 1 us of simulated time, and the agreement bench keeps ngspice's truncation tolerance at 1 so that its ring period matches the model's characterisation within 0.05% (note agreement-truncation). The runs are taken in the order of the specification's rows, so the agreement bench at fast starts only after the dnl samples and the model benches, at 27 min, and ends with the channel at fast. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
+That is far over the 35 to 40 minutes of the plan and the specification's aim of 30. The channel and agreement benches on the extracted core set it. Both hold the whole channel with the logic for about 1 us of simulated time, and the agreement bench keeps ngspice's truncation tolerance at 1 so that its ring period matches the model's characterisation within 0.05% (note agreement-truncation). The runs are taken in the order of the specification's rows, so the agreement bench at fast starts only after the dnl samples and the model benches, at 23 min, and ends with the channel at fast. The crossings (`make crossings`, about 40 minutes on one core) are outside CI.
